@@ -1,0 +1,28 @@
+* acquire: whole macro and sequencer from a +8 degree LO error, loop capacitor at 0 V
+.param lo_err=8 test=0
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/lo_path.sp
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/loop_core.sp
+.include $ROOT/spice/sequencer_io.sp
+.include $ROOT/spice/pigment_lock.sp
+.include $ROOT/benches/macro_stimulus.sp
+
+* first power-up: every loop node discharged
+.ic v(xdut.vcp)=0 v(xdut.vci)=0 v(xdut.vcq)=0
+
+.option num_threads=1
+.tran 20p 2.5u 0 50p
+
+.control
+set num_threads=1
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.track) v(xdut.vcp) i(vdda)
+run
+meas tran t_cal WHEN v(xdut.track)=0.9 RISE=1
+let bb_i = v(bbip) - v(bbin)
+let bb_q = v(bbqp) - v(bbqn)
+wrdata acquire_bb.txt bb_i bb_q
+let t_cal_us = t_cal * 1e6
+echo "t_cal_us = $&t_cal_us"
+.endc
+.end

@@ -1,0 +1,82 @@
+* detector: lock point and gain of the phase detector and charge pump
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/loop_core.sp
+.option num_threads=1 method=gear reltol=1e-4
+
+* Q leads I by 90 + err degrees, first at err_a and then at err_b
+.param err_a=-2 err_b=2 err={err_a} cm=0.3 amp=0.15 fbb=10meg
+.csparam err_a={err_a}
+.csparam err_b={err_b}
+
+vdd VDDA 0 {vdd}
+vss VSS 0 0
+vhalf half 0 {vdd/2}
+
+* baseband from the mixers, 200 ohm and the 2 pF next stage per pin
+vip sip VSS sin({cm} {amp} {fbb} 0 0 0)
+vin sin VSS sin({cm} {-amp} {fbb} 0 0 0)
+vqp sqp VSS sin({cm} {amp} {fbb} 0 0 {90+err})
+vqn sqn VSS sin({cm} {-amp} {fbb} 0 0 {90+err})
+rip sip BBIP 200
+rin sin BBIN 200
+rqp sqp BBQP 200
+rqn sqn BBQN 200
+xcip BBIP VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xcin BBIN VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xcqp BBQP VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xcqn BBQN VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+
+* sequencer
+ven en VSS {vdd}
+vpump pump VSS pwl(0 0 105n 0 106n {vdd})
+vpre preset VSS 0
+vtest test_en VSS 0
+vtrack track VSS 0
+
+* vcp held at the bias block's vref; the current into it is the pump charge
+ehold vcp_s VSS vref VSS 1
+vhold vcp vcp_s 0
+
+xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq
++ ibp_limqb ibp_limd VDDA VSS bias
+xdut BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb ibp_limd
++ ibn_pump ibn_rep VDDA VSS phase_detector
+xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA VSS loop_core
+
+.control
+set num_threads=1
+save i(vhold) v(xdut.xgates.pr) v(half)
+
+* two whole cycles, starting in the quiet half after the first retimed pump edge
+tran 0.2n 460n
+meas tran tpump when v(xdut.xgates.pr)=v(half) rise=1 td=100n
+let t1 = tpump + 25n
+let t2 = t1 + 200n
+meas tran qminus integ i(vhold) from=$&t1 to=$&t2
+set t1s = $&t1
+set t2s = $&t2
+set qminus = $&qminus
+
+alterparam err = $&err_b
+reset
+tran 0.2n 460n
+meas tran qplus integ i(vhold) from=$t1s to=$t2s
+
+* charges per baseband cycle
+let qa = $qminus * 1e15 / 2
+let qb = qplus * 1e15 / 2
+let slope = (qb - qa) / (err_b - err_a)
+echo "charge_a_fc = $&qa"
+echo "charge_b_fc = $&qb"
+echo "charge_fc_per_deg = $&slope"
+
+* a positive slope means UP and DN are swapped, which drives the loop away from lock,
+* so no lock point is printed and the row fails
+if slope < 0
+  let perr = err_a - qa / slope
+  echo "phase_error_deg = $&perr"
+else
+  echo "detector: net pump charge rises with phase error, the loop would run away"
+end
+.endc
+.end

@@ -1,0 +1,113 @@
+* lo_phase: baseband I/Q phase error of the LO path for given control voltages
+
+.param vcp=1.05 vref=1.05 test=0 lo_err=0
+.param per_lo={1/2.4e9} edge=30p
+.param delay_q={per_lo/4 + lo_err/360*per_lo}
+.option num_threads=1
+
+.include $ROOT/spice/lo_path.sp
+
+* supplies
+vddd vddd 0 {vddd}
+
+* LO phases, 50 ohm each, Q lags I by 90 degrees plus lo_err
+vloip loip_s 0 pulse(0 {vddd} 0 {edge} {edge} {per_lo/2-edge} {per_lo})
+vloin loin_s 0 pulse(0 {vddd} {per_lo/2} {edge} {edge} {per_lo/2-edge} {per_lo})
+vloqp loqp_s 0 pulse(0 {vddd} {delay_q} {edge} {edge} {per_lo/2-edge} {per_lo})
+vloqn loqn_s 0 pulse(0 {vddd} {delay_q+per_lo/2} {edge} {edge} {per_lo/2-edge} {per_lo})
+rloip loip_s loip 50
+rloin loin_s loin 50
+rloqp loqp_s loqp 50
+rloqn loqn_s loqn 50
+
+* calibration tone, 10 MHz above the LO, antiphase, 50 ohm each
+vrfp rfp_s 0 sin(0.3 0.3 2.41g)
+vrfn rfn_s 0 sin(0.3 -0.3 2.41g)
+rrfp rfp_s rfp 50
+rrfn rfn_s rfn 50
+
+* control voltages and test enable
+vvcq vcq 0 {vcp}
+vvci vci 0 {2*vref-vcp}
+vtest test_en 0 pulse(0 {test*vddd} 1n 200p 200p 1 2)
+
+xdut loip loin loqp loqn rfp rfn bbip bbin bbqp bbqn vci vcq test_en vddd 0 lo_path
+
+* next stage, 2 pF plus two limiter-sized inputs per pin
+xcb_ip bbip 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1 m=1
+xcb_in bbin 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1 m=1
+xcb_qp bbqp 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1 m=1
+xcb_qn bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1 m=1
+xcl_ip1 bbip 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_ip2 bbip 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_in1 bbin 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_in2 bbin 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_qp1 bbqp 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_qp2 bbqp 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_qn1 bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcl_qn2 bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+
+.save v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcq)
+* step is a fortieth of the LO period, the moving-average window below
+.tran 10.416667p 251n
+
+.control
+set num_threads=1
+run
+
+* Average over exactly one LO period to remove the LO ripple on the baseband caps
+linearize v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcq)
+let vcp_v = mean(v(vcq))
+let per_lo = 1/2.4e9
+let per_bb = 100n
+let t_start = 50n
+let h = time[1] - time[0]
+let nwin = floor(per_lo/h + 0.5)
+let n = length(time)
+let idx = vector(n)
+let sum_i = avg(v(bbip) - v(bbin)) * (idx + 1)
+let sum_q = avg(v(bbqp) - v(bbqn)) * (idx + 1)
+let ma_i = (sum_i[nwin, n - 1] - sum_i[0, n - 1 - nwin]) / nwin
+let ma_q = (sum_q[nwin, n - 1] - sum_q[0, n - 1 - nwin]) / nwin
+let t_ma = time[0, n - 1 - nwin] + (nwin + 1) / 2 * h
+
+* two baseband cycles after the start-up transient
+let k0 = floor((t_start - t_ma[0]) / h)
+let k1 = k0 + floor(2 * per_bb / h)
+let t_w = t_ma[k0, k1]
+let x_i = ma_i[k0, k1]
+let x_q = ma_q[k0, k1]
+let m = length(t_w)
+
+* zero crossings, linearly interpolated
+let d_i = (x_i[1, m - 1] gt 0) - (x_i[0, m - 2] gt 0)
+let d_q = (x_q[1, m - 1] gt 0) - (x_q[0, m - 2] gt 0)
+let tc_i = t_w[0, m - 2] - x_i[0, m - 2] * h / (x_i[1, m - 1] - x_i[0, m - 2] + (d_i eq 0))
+let tc_q = t_w[0, m - 2] - x_q[0, m - 2] * h / (x_q[1, m - 1] - x_q[0, m - 2] + (d_q eq 0))
+let rise_i = d_i gt 0.5
+let fall_i = d_i lt -0.5
+let rise_q = d_q gt 0.5
+let fall_q = d_q lt -0.5
+let n_rise_i = mean(rise_i) * length(rise_i)
+let n_fall_i = mean(fall_i) * length(fall_i)
+let n_rise_q = mean(rise_q) * length(rise_q)
+let n_fall_q = mean(fall_q) * length(fall_q)
+
+if n_rise_i = 2 & n_fall_i = 2 & n_rise_q = 2 & n_fall_q = 2
+  let lead_rise = mean(rise_i * tc_i) / mean(rise_i) - mean(rise_q * tc_q) / mean(rise_q)
+  let lead_fall = mean(fall_i * tc_i) / mean(fall_i) - mean(fall_q * tc_q) / mean(fall_q)
+  if lead_rise < 0
+    let lead_rise = lead_rise + per_bb
+  end
+  if lead_fall < 0
+    let lead_fall = lead_fall + per_bb
+  end
+  let bb_phase_deg = (lead_rise + lead_fall) / 2 / per_bb * 360 - 90
+  echo "bb_phase_deg = $&bb_phase_deg"
+  echo "vcp_v = $&vcp_v"
+else
+  echo "lo_phase: expected two rising and two falling baseband crossings, found I $&n_rise_i $&n_fall_i Q $&n_rise_q $&n_fall_q"
+end
+.endc
+
+.end

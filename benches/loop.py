@@ -1,0 +1,148 @@
+"""Closed-loop residual at one corner.
+
+Block runs at this corner predict the lock point: the loop core with vcp forced gives the
+held control voltages, the LO path run at those voltages gives the baseband phase, and
+the detector bench gives the phase at which the net pump charge is zero. The whole macro with its
+sequencer then starts a fixed offset away from that point, and the per-cycle phase of
+its baseband output is fitted. The figure is the settled value of the fit. The run fails
+when the transient left at the end exceeds 0.05 degree, or when the loop does not move
+towards lock at roughly the rate the block runs predict.
+"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import blockrun  # noqa: E402
+from benches.blockrun import BlockRunError  # noqa: E402
+from measure.bbphase import cycle_phase  # noqa: E402
+from measure.tailfit import fit_tail  # noqa: E402
+from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
+
+LO_FREQUENCY = 2.4e9
+LO_ERROR_DEG = 8.0
+PRESET_OFFSET_DEG = 1.0
+CYCLE = 100e-9
+LOOP_CAPACITANCE = 6e-12
+MAX_REMAINING_DEG = 0.05
+SETTLED_TARGET_DEG = 0.02
+CAL_CYCLES_MIN, CAL_CYCLES_MAX = 18, 40
+CAL_START_ESTIMATE = 0.66e-6
+SKIP_CYCLES = 2
+RATE_RANGE = (0.5, 2.0)
+
+SPICE_LEVELS = ["lo_path.sp", "phase_detector.sp", "loop_core.sp", "sequencer_io.sp", "pigment_lock.sp"]
+PRESET_NODES = {"vcp": "vcp", "vq": "vq_v", "vi": "vi_v", "vci": "vci_v", "vcq": "vcq_v",
+                "xcore.xlowpass_i.mid": "li_v", "xcore.xlowpass_q.mid": "lq_v"}
+
+
+def path_phase(corner, vcp, tag):
+    """Baseband phase error with vcp forced, and the loop nodes it gives.
+
+    The loop nodes come from the real amplifiers, lowpass and track switches with the
+    pump idle; the LO path then runs with its gates at the held voltages.
+    """
+    nodes, _ = blockrun.run(corner, f"core_{tag}", blockrun.deck("core_dc.sp"),
+                            {"vcp": f"{vcp:.5f}"},
+                            need=["vq_v", "vi_v", "vci_v", "vcq_v", "vref_v", "li_v", "lq_v"])
+    phase, _ = blockrun.run(corner, f"lo_{tag}", blockrun.deck("lo_phase.sp"),
+                            {"vcp": f"{nodes['vcq_v']:.6f}",
+                             "vref": f"{(nodes['vci_v'] + nodes['vcq_v']) / 2:.6f}",
+                             "lo_err": LO_ERROR_DEG},
+                            need=["bb_phase_deg"])
+    nodes["phase_deg"] = phase["bb_phase_deg"]
+    nodes["vcp"] = vcp
+    return nodes
+
+
+def closed_loop_deck(preset, stop):
+    includes = "\n".join(f".include {blockrun.ROOT / 'spice' / level}" for level in SPICE_LEVELS)
+    conditions = " ".join(f"v(xdut.{node})={preset[key]:.5f}" for node, key in PRESET_NODES.items())
+    return f"""* loop: whole macro and sequencer started near the predicted lock point
+.param lo_err={LO_ERROR_DEG} test=0
+.include {blockrun.STANDARD_CELLS}
+{includes}
+.include {blockrun.ROOT / 'benches' / 'macro_stimulus.sp'}
+.ic {conditions}
+.option num_threads=1
+.tran 20p {stop:.4e} 0 50p
+.control
+set num_threads=1
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.track) v(xdut.vcp) i(vdda)
+run
+meas tran t_cal WHEN v(xdut.track)=0.9 RISE=1
+meas tran vdda_current AVG i(vdda) FROM={CAL_START_ESTIMATE + 0.1e-6:.4e} TO={stop:.4e}
+let bb_i = v(bbip) - v(bbin)
+let bb_q = v(bbqp) - v(bbqn)
+wrdata loop_bb.txt bb_i bb_q
+.endc
+.end
+"""
+
+
+def main():
+    corner = blockrun.Corner()
+
+    # lock point of the detector and charge per degree
+    detector, _ = blockrun.run(corner, "detector", blockrun.deck("detector.sp"),
+                               need=["phase_error_deg", "charge_fc_per_deg"])
+    lock_phase = detector["phase_error_deg"]
+    charge_per_degree = abs(detector["charge_fc_per_deg"]) * 1e-15
+
+    # control-path slope from two points, then the point the loop is preset at
+    first = path_phase(corner, 1.05, "a")
+    vref = first["vref_v"]
+    if abs(first["vcp"] - vref) > 0.02:
+        first = path_phase(corner, vref, "a2")
+    second = path_phase(corner, vref - 0.08, "b")
+    slope = (first["phase_deg"] - second["phase_deg"]) / (first["vcp"] - second["vcp"])
+    if slope <= 0:
+        raise MeasurementError(f"control path slope {slope:.1f} deg/V has the wrong sign")
+    vcp_lock = first["vcp"] + (lock_phase - first["phase_deg"]) / slope
+    preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
+    offset = preset["phase_deg"] - lock_phase
+
+    gain_model = slope * charge_per_degree / LOOP_CAPACITANCE
+    cycles = math.ceil(math.log(max(abs(offset), 0.1) / SETTLED_TARGET_DEG) / gain_model)
+    cycles = min(max(cycles, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
+    stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
+
+    values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop),
+                                  need=["t_cal", "vdda_current"])
+    time, (in_phase, quadrature) = read_wrdata(folder / "loop_bb.txt", 2)
+    times, errors = cycle_phase(time, in_phase, quadrature, LO_FREQUENCY)
+    np.savetxt(corner.folder / "loop_phase.txt", np.column_stack((times, errors)),
+               header="time_s phase_error_deg")
+    tail = errors[times > values["t_cal"] + SKIP_CYCLES * CYCLE]
+    fit = fit_tail(tail)
+
+    print(f"control_slope_deg_per_v = {slope:.2f}")
+    print(f"detector_lock_deg = {lock_phase:.4f}")
+    print(f"vcp_lock_v = {vcp_lock:.4f}")
+    print(f"preset_offset_deg = {offset:.3f}")
+    print(f"loop_gain_model = {gain_model:.4f}")
+    print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
+    print(f"remaining_deg = {fit.remaining:.4f}")
+    print(f"cal_cycles = {tail.size}")
+    print(f"supply_current_ma = {-values['vdda_current'] * 1e3:.4f}")
+
+    if fit.remaining > MAX_REMAINING_DEG:
+        raise MeasurementError(f"unsettled: {fit.remaining:.3f} deg of transient left")
+    ratio = fit.gain_per_cycle / gain_model
+    if not RATE_RANGE[0] <= ratio <= RATE_RANGE[1]:
+        raise MeasurementError(f"loop gain {fit.gain_per_cycle:.3f} per cycle against "
+                               f"{gain_model:.3f} from the block runs: the loop is not calibrating")
+    print(f"phase_error_deg = {fit.settled:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BlockRunError, MeasurementError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases by hand
+at the worst corner. The table keeps each finding, its fix and the run that covers it.
+A second reading of the plan and the specification added the cases at the end of the
+table. Where the covering run is not built yet, the row on the pending list says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At slow_cold no amplifier input works between 0.56 and 0.78 V, where the first
+       plan put a +8 degree lock point, so only +5 degrees was correctable.
+     - critical
+     - vref at 1.05 V, control window 0.85 to 1.25 V, NMOS-input amplifiers, wide-swing
+       cascode pump, K of at least 90 deg/V and C_F of 6 pF.
+     - range bench through the real amplifiers at every corner; the headroom sweep of
+       make corners is pending.
+   * - With the baseband common mode at 0.45 V a long PMOS limiter pair has no headroom
+       at 1.62 V, so the detector is dead at slow_cold.
+     - critical
+     - RF DC of 0.3 V, PMOS pairs at L of 0.25 um or less with W L of at least 30 um².
+     - detector bench (residual_mismatch at slow_cold) and loop bench at slow_cold.
+   * - An inverting amplifier whose input resistor hangs on vcp draws about 1 uA at lock,
+       worth 18 degrees of lock error.
+     - critical
+     - inverting_amp is fed from the loop buffer output, so C_F sees only the pump, the
+       gates and the replica buffer input.
+     - loop bench residual at every corner; range bench prints the vcp drift with the
+       pump idle.
+   * - A transmission-gate track switch is nearly off between 0.87 and 1.03 V at
+       slow_cold, which moves a lowpass pole onto the loop crossover.
+     - serious
+     - bootstrapped NMOS track switches.
+     - loop bench at slow_cold; hold bench at 85 C; the switch-resistance sweep of make
+       corners is pending.
+   * - ATEST is dead after power-down, because bias and vref turned off with en.
+     - serious
+     - bias and vref on while en or test_en, readout_amp on while test_en, standby
+       measured with TEST low.
+     - hold bench run with TEST high prints the ATEST error; make tester is pending.
+   * - A pump window that ends at a 10 % current error lets correctable_range pass with
+       4.5 degrees of lock error at its end.
+     - serious
+     - the window ends where I_UP/I_DN has moved 1 % from its value at vref.
+     - range bench; closed-loop runs at +-8 degrees in make corners are pending.
+   * - With TEST high a part with +8 degrees of its own error needs 13 degrees of trim.
+     - serious
+     - delay-line range of +-14 degrees at the weakest corner; the tester calibrates
+       with TEST low and then high.
+     - range bench case with TEST high; make tester is pending.
+   * - Pump enable rising at an arbitrary baseband phase lands an unpaired UP or DN
+       pulse worth 5 degrees.
+     - serious
+     - a flop clocked by Ip retimes pump inside detector_gates.
+     - loop bench per-cycle phase from the start of CAL.
+   * - The loop bench read the phase before the loop had settled.
+     - serious
+     - the loop starts near the lock point predicted by its own block runs, every cycle's
+       phase is logged, the tail is fitted, and the run fails with more than 0.05 degree
+       of transient left.
+     - pytest cases of the tail fit approaching from both sides; loop bench.
+   * - Whole-circuit runs near 9 CPU minutes per simulated microsecond break a 30-minute
+       time-out.
+     - serious
+     - acquire of 2.5 us with 45 minutes allowed, long runs first, faults aimed at short
+       benches.
+     - measured rates and CI wall time in the README.
+   * - Without a tone the pump runs vcp to a rail and DONE still rises.
+     - minor
+     - the sequencer counts Ip edges in WARMUP and returns to IDLE with NO_TONE high
+       below 3.
+     - sequencer testbench case without Ip edges.
+   * - Track closed during WARMUP shares the hold charge with an empty lowpass
+       capacitor.
+     - minor
+     - track closes at the start of CAL.
+     - sequencer testbench; loop bench.
+   * - I and Q load the mixers unequally, and the load changes at power-down.
+     - minor
+     - a dummy limiter input stage on BBIP and BBIN.
+     - make tester (pending).
+   * - The delay line moves mainly one edge, so the LO phase moves by half of it.
+     - minor
+     - K is taken only from runs through the whole LO path.
+     - range and loop benches (control-path runs); model (pending).
+   * - A constant-gm bias spreads the loop gain from 0.04 to 0.31.
+     - minor
+     - resistor-referenced currents.
+     - loop bench prints the loop gain per cycle from the block runs and from the fit.
+   * - Squaring the LO at 2.4 GHz gives 104 ps pulses where 1 degree is 1.16 ps.
+     - reading
+     - the detector works on baseband I and Q from the mixers, so 1 degree is 278 ps.
+     - detector bench.
+   * - A loop bench preset at the predicted lock point passes a loop that never moves,
+       and the model agrees with it.
+     - serious
+     - the loop starts a fixed offset from the predicted lock point, and the run fails
+       unless the fitted loop gain per cycle is within a factor of 2 of the block runs'.
+     - loop bench at every corner.
+   * - A first calibration with C_F at 0 V slews too long and can end with DONE high
+       and the loop unlocked.
+     - serious
+     - a level detector flags C_F below the window early in WARMUP, and the sequencer
+       then precharges C_F to vref for the rest of WARMUP. A later calibration keeps the
+       trim that C_F held.
+     - acquire bench starts with C_F at 0 V; sequencer testbench cases with and without
+       the flag.
+   * - A residual measured with no LO error sees the pump at vref, where its mismatch
+       is smallest.
+     - serious
+     - the loop bench runs with an 8 degree LO error at every corner.
+     - loop bench.
+   * - A hold bench with both nodes at vref reads no drift at any leakage.
+     - serious
+     - the hold bench starts the nodes at the trims of +8 and -8 degrees with the
+       powered-down amplifiers attached, and converts each node's droop with its own
+       delay line's slope.
+     - hold bench.

@@ -1,0 +1,33 @@
+* phase_detector: limiters, detector gates, charge pump, replica buffer and C_F
+
+.subckt phase_detector BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb
++ ibp_limd ibn_pump ibn_rep VDDA VSS
+
+* limiters, I, Q and inverted Q
+xlimi BBIP BBIN ip en ibp_limi VDDA VSS limiter
+xlimq BBQP BBQN qp en ibp_limq VDDA VSS limiter
+xlimqb BBQN BBQP qn en ibp_limqb VDDA VSS limiter
+
+* input stage alone on the I pair, swapped so that every pin sees one inp and one inn
+xlimd BBIN BBIP en ibp_limd VDDA VSS limiter_dummy
+
+xgates ip qp qn pump up upb dn dnb VDDA VSS detector_gates
+xpump up upb dn dnb vcp vrep preset vref ibn_pump VDDA VSS charge_pump
+
+* replica buffer holds the steering node at vcp
+xrep vcp vrep vrep ibn_rep VDDA VSS buffer_amp
+
+* C_F, 6 pF
+xcf vcp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=4 m=4
+
+* wire loads, estimated
+cw_ip ip VSS 10f
+cw_qp qp VSS 10f
+cw_qn qn VSS 10f
+cw_up up VSS 5f
+cw_upb upb VSS 5f
+cw_dn dn VSS 5f
+cw_dnb dnb VSS 5f
+cw_vrep vrep VSS 20f
+cw_vcp vcp VSS 20f
+.ends

@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -67.5 -6 0 0 0.3 0.3 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=up dir=in}
+L 4 -150 -50 -130 -50 {}
+T {up} -125 -54 0 0 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=upb dir=in}
+L 4 -150 -30 -130 -30 {}
+T {upb} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=dn dir=in}
+L 4 -150 -10 -130 -10 {}
+T {dn} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=dnb dir=in}
+L 4 -150 10 -130 10 {}
+T {dnb} -125 6 0 0 0.2 0.2 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=vcp dir=inout}
+L 7 130 -50 150 -50 {}
+T {vcp} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=vrep dir=inout}
+L 7 130 -30 150 -30 {}
+T {vrep} 125 -34 0 1 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=preset dir=in}
+L 4 -150 30 -130 30 {}
+T {preset} -125 26 0 0 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=vref dir=inout}
+L 7 130 -10 150 -10 {}
+T {vref} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=ibn dir=inout}
+L 7 130 10 150 10 {}
+T {ibn} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VDDA dir=inout}
+L 7 130 30 150 30 {}
+T {VDDA} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
+L 7 130 50 150 50 {}
+T {VSS} 125 46 0 1 0.2 0.2 {}

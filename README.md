@@ -1,0 +1,57 @@
+# pigment-lock
+
+pigment-lock is a SKY130 hard macro that trims the I/Q phase error of a 2.4 GHz
+direct-conversion receiver to within 1 degree. At power-up a 2.41 GHz calibration tone is
+mixed down to a 10 MHz baseband pair, a quadrature phase detector compares baseband I and Q,
+and a charge pump steers a variable delay line on each LO path until the two are exactly
+90 degrees apart. The two control voltages are then held on a matched capacitor pair and the
+loop powers down, while the LO path keeps running with the stored trim. A test mode plants a
+known error on the Q path and shows the held control difference on ATEST for the production
+tester. The loop is the delay-locked calibration of "Automatic IQ Phase Calibration Design in
+a 2.4 GHz Direct Conversion Receiver" (sections 3.3 to 3.5), with a glitch-suppressed charge
+pump whose idle current is steered to a replica node held at the loop voltage.
+
+```
+ LOIP/LOIN/LOQP/LOQN ──> lo_driver ──┬── ──> mixer gates            (lo_path)
+                                     dl ── delay_line (vci or vcq), test_load on Q (test_en)
+ RFP/RFN ──> mixer I, mixer Q ──> BBIP/BBIN, BBQP/BBQN ──> next stage
+                    │
+   limiter x3 + limiter_dummy ──> detector_gates ──> up, dn        (phase_detector)
+   charge_pump + replica buffer_amp ──> vcp on C_F (6 pF)
+   buffer_amp vq = vcp, inverting_amp vi = 2 vref - vq             (loop_core)
+   lowpass x2 ──> hold_pair (bootstrapped track switches) ──> vci, vcq
+   readout_amp ──> ATEST        bias (currents, vref)      level_detect (C_F below window)
+   sequencer (SystemVerilog, d_cosim in ngspice) ──> en, preset, pump, track, test_en, DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the sign-off
+command `signoff` must be installed; `.ci/run` installs the rest. Then:
+
+    make typ     # acquisition and closed loop at the typical corner, results in runs/typ
+    make test    # pytest of the measurement scripts, then signoff run on every configuration
+
+`signoff` is the project's sign-off tool and is required. Only its last line `SIGNOFF PASS`
+is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the list of open items
+in `signoff/pending`, which CI prints. While designing, `make sim BENCH=detector CORNER=tt`
+runs one bench at one corner.
+
+RUN_TIMES
+
+## Files
+
+| Folder | Holds |
+|---|---|
+| xschem/ | leaf cells with their symbols (symbols come from `make symbols`) |
+| spice/ | lo_path, phase_detector, loop_core, sequencer_io and the macro core pigment_lock |
+| benches/ | ngspice decks and the command benches (loop, range, hold) with their block runs |
+| rtl/, tb/ | the sequencer and its self-checking Icarus testbench |
+| measure/ | measurement scripts; their tests are in tests/ |
+| signoff/ | the sign-off configuration, the locked limits copy, the open items |
+| tests/faults/ | deliberate test bugs that the sign-off plants in a copy |
+| doc/ | design review and notes on design failures |
