@@ -29,8 +29,8 @@ PRESET_OFFSET_DEG = 1.0
 CYCLE = 100e-9
 LOOP_CAPACITANCE = 6e-12
 MAX_REMAINING_DEG = 0.05
-SETTLED_TARGET_DEG = 0.02
-CAL_CYCLES_MIN, CAL_CYCLES_MAX = 18, 40
+SETTLED_TARGET_DEG = 0.03
+CAL_CYCLES_MIN, CAL_CYCLES_MAX = 14, 20
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
 RATE_RANGE = (0.5, 2.0)
@@ -68,7 +68,7 @@ def closed_loop_deck(preset, stop):
 {includes}
 .include {blockrun.ROOT / 'benches' / 'macro_stimulus.sp'}
 .ic {conditions}
-.option num_threads=1
+.option num_threads=1 klu bypass=1
 .tran 20p {stop:.4e} 0 50p
 .control
 set num_threads=1
@@ -107,7 +107,7 @@ def main():
     offset = preset["phase_deg"] - lock_phase
 
     gain_model = slope * charge_per_degree / LOOP_CAPACITANCE
-    cycles = math.ceil(math.log(max(abs(offset), 0.1) / SETTLED_TARGET_DEG) / gain_model)
+    cycles = math.ceil(math.log(max(abs(offset), 0.1) / SETTLED_TARGET_DEG) / -math.log(1 - gain_model))
     cycles = min(max(cycles, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
     stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
 
@@ -131,6 +131,7 @@ def main():
     print(f"supply_current_ma = {-values['vdda_current'] * 1e3:.4f}")
 
     if fit.remaining > MAX_REMAINING_DEG:
+        print(f"unsettled_phase_error_deg = {fit.settled:.4f}")
         raise MeasurementError(f"unsettled: {fit.remaining:.3f} deg of transient left")
     ratio = fit.gain_per_cycle / gain_model
     if not RATE_RANGE[0] <= ratio <= RATE_RANGE[1]:

@@ -54,13 +54,14 @@ Catest atest 0 10p
 * first power-up: the loop capacitor is empty
 .ic v(vcp)=0
 
-.save v(en) v(vref) v(vcp) v(vq) v(vi) i(Vrep) i(Vloop) i(Vinv) i(Vpump) i(Vlimi) i(Vlimq) i(Vlimqb) i(Vlimd)
+.save v(en) v(vref) v(vcp) v(vq) v(vi) v(xdetector.xpump.gn) v(xdetector.xpump.pb) v(xdetector.xpump.pc) i(Vrep) i(Vloop) i(Vinv) i(Vpump) i(Vlimi) i(Vlimq) i(Vlimqb) i(Vlimd)
 
 .control
 set num_threads=1
 set wr_singlescale
 tran 1n 3u
-wrdata startup.txt i(Vrep) i(Vloop) i(Vinv) i(Vpump) i(Vlimi) i(Vlimq) i(Vlimqb) i(Vlimd) v(vref) v(vcp) v(vq) v(vi)
-shell python3 $ROOT/measure/settling.py startup.txt ibn_rep ibn_loop ibn_inv ibn_pump ibp_limi ibp_limq ibp_limqb ibp_limd vref vcp vq vi
+wrdata startup.txt i(Vrep) i(Vloop) i(Vinv) i(Vpump) i(Vlimi) i(Vlimq) i(Vlimqb) i(Vlimd) v(vref) v(vcp) v(vq) v(vi) v(xdetector.xpump.gn) v(xdetector.xpump.pb) v(xdetector.xpump.pc)
+* a pump gate 0.1 % off its final voltage is about 1 % off in current
+shell python3 $ROOT/measure/settling.py startup.txt ibn_rep ibn_loop ibn_inv ibn_pump ibp_limi ibp_limq ibp_limqb ibp_limd vref vcp vq vi pump_gn@0.001 pump_pb@0.001 pump_pc@0.001
 .endc
 .end

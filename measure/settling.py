@@ -47,7 +47,8 @@ def settle_time(times, values, tolerance):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", help="wrdata file, time and value column pairs")
-    parser.add_argument("names", nargs="+", help="one name for each vector in the file")
+    parser.add_argument("names", nargs="+",
+                        help="one name for each vector in the file; NAME@TOL gives that trace its own band")
     parser.add_argument("--tolerance", type=float, default=0.01, help="relative band, 0.01 for 1 %%")
     parser.add_argument("--start", type=float, default=0.0, help="time of the enable edge in seconds")
     parser.add_argument("--figure", default="settle_us", help="name of the printed figure")
@@ -56,8 +57,10 @@ def main(argv=None):
     try:
         times, traces = read_columns(args.file, len(args.names))
         results = {}
-        for name, values in zip(args.names, traces):
-            results[name] = settle_time(times, values, args.tolerance) - args.start
+        for label, values in zip(args.names, traces):
+            name, _, band = label.partition("@")
+            tolerance = float(band) if band else args.tolerance
+            results[name] = settle_time(times, values, tolerance) - args.start
     except (OSError, ValueError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

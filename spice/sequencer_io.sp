@@ -1,18 +1,10 @@
-* sequencer with its kit standard-cell input and output buffers
+* sequencer with its kit standard-cell output buffers
 
 .subckt sequencer_io CLK RST_N START TEST ip cf_low en preset pump track test_en DONE NO_TONE VDDD VSS
 
-* input buffers
-Xbuf_clk CLK VSS VSS VDDD VDDD clk_b sky130_fd_sc_hd__buf_2
-Xbuf_rst RST_N VSS VSS VDDD VDDD rst_b sky130_fd_sc_hd__buf_2
-Xbuf_start START VSS VSS VDDD VDDD start_b sky130_fd_sc_hd__buf_2
-Xbuf_test TEST VSS VSS VDDD VDDD test_b sky130_fd_sc_hd__buf_2
-Xbuf_ip ip VSS VSS VDDD VDDD ip_b sky130_fd_sc_hd__buf_2
-Xbuf_low cf_low VSS VSS VDDD VDDD low_b sky130_fd_sc_hd__buf_2
-
 * logic in Icarus; a single threshold keeps the bridge from passing unknown states,
 * which Icarus takes as extra clock edges
-aadc [clk_b rst_b start_b test_b ip_b low_b] [d_clk d_rst d_start d_test d_ip d_low] seq_adc
+aadc [CLK RST_N START TEST ip cf_low] [d_clk d_rst d_start d_test d_ip d_low] seq_adc
 .model seq_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 aseq [d_clk d_rst d_start d_test d_ip d_low] [d_en d_preset d_pump d_track d_test_en d_done d_no_tone] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
@@ -20,12 +12,12 @@ adac [d_en d_preset d_pump d_track d_test_en d_done d_no_tone] [en_l preset_l pu
 .model seq_dac dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
 * output buffers
-Xbuf_en en_l VSS VSS VDDD VDDD en sky130_fd_sc_hd__buf_4
-Xbuf_preset preset_l VSS VSS VDDD VDDD preset sky130_fd_sc_hd__buf_4
-Xbuf_pump pump_l VSS VSS VDDD VDDD pump sky130_fd_sc_hd__buf_2
-Xbuf_track track_l VSS VSS VDDD VDDD track sky130_fd_sc_hd__buf_2
-Xbuf_test_en test_en_l VSS VSS VDDD VDDD test_en sky130_fd_sc_hd__buf_4
-Xbuf_done done_l VSS VSS VDDD VDDD DONE sky130_fd_sc_hd__buf_2
-Xbuf_no_tone no_tone_l VSS VSS VDDD VDDD NO_TONE sky130_fd_sc_hd__buf_2
+Xbuf_en en_l VSS VSS VDDD VDDD en sky130_fd_sc_hd__buf_2
+Xbuf_preset preset_l VSS VSS VDDD VDDD preset sky130_fd_sc_hd__buf_2
+Xbuf_pump pump_l VSS VSS VDDD VDDD pump sky130_fd_sc_hd__buf_1
+Xbuf_track track_l VSS VSS VDDD VDDD track sky130_fd_sc_hd__buf_1
+Xbuf_test_en test_en_l VSS VSS VDDD VDDD test_en sky130_fd_sc_hd__buf_2
+Xbuf_done done_l VSS VSS VDDD VDDD DONE sky130_fd_sc_hd__buf_1
+Xbuf_no_tone no_tone_l VSS VSS VDDD VDDD NO_TONE sky130_fd_sc_hd__buf_1
 
 .ends

@@ -84,3 +84,14 @@ def test_missing_file_fails(tmp_path):
 def test_column_count_mismatch_fails(tmp_path):
     path = write_traces(tmp_path / "a.txt", rising)
     assert run(str(path), "vref", "vq").returncode != 0
+
+
+def test_own_band_for_one_trace(tmp_path):
+    path = write_traces(tmp_path / "w.txt", rising, rising)
+    result = run(str(path), "a", "b@0.001")
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    # a 1 % band takes ln(100) tau, a 0.1 % band ln(1000) tau
+    assert values["settle_a_us"] == pytest.approx(math.log(100) * TAU * 1e6, rel=0.05)
+    assert values["settle_b_us"] == pytest.approx(math.log(1000) * TAU * 1e6, rel=0.05)
+    assert values["settle_us"] == values["settle_b_us"]
