@@ -100,8 +100,10 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - A loop bench preset at the predicted lock point passes a loop that never moves,
        and the model agrees with it.
      - serious
-     - the loop starts a fixed offset from the predicted lock point, and the run fails
-       unless the fitted loop gain per cycle is within a factor of 2 of the block runs'.
+     - the loop starts 1 degree from the predicted lock point, and the run fails unless
+       the fitted loop gain per cycle is within a factor of 2 of the block runs'. The
+       offset is 1 degree rather than 3 because the run must also settle to 0.05 degree
+       within the CPU time that CI allows (about 2 us of whole-circuit simulation).
      - loop bench at every corner.
    * - A first calibration with C_F at 0 V slews too long and can end with DONE high
        and the loop unlocked.
@@ -119,6 +121,7 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - A hold bench with both nodes at vref reads no drift at any leakage.
      - serious
      - the hold bench starts the nodes at the trims of +8 and -8 degrees with the
-       powered-down amplifiers attached, and converts each node's droop with its own
-       delay line's slope.
+       powered-down amplifiers attached, and runs the LO path at the held voltages from
+       the start and the end of the hold, so each node's droop is converted with its own
+       delay line's local slope.
      - hold bench.
