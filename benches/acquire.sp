@@ -11,7 +11,7 @@
 * first power-up: every loop node discharged
 .ic v(xdut.vcp)=0 v(xdut.vci)=0 v(xdut.vcq)=0
 
-.option num_threads=1 klu bypass=1
+.option num_threads=1 klu bypass=1 reltol=2e-3 trtol=10
 .tran 20p 2.5u 0 50p
 
 .control

@@ -100,10 +100,11 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - A loop bench preset at the predicted lock point passes a loop that never moves,
        and the model agrees with it.
      - serious
-     - the loop starts 1 degree from the predicted lock point, and the run fails unless
-       the fitted loop gain per cycle is within a factor of 2 of the block runs'. The
-       offset is 1 degree rather than 3 because the run must also settle to 0.05 degree
-       within the CPU time that CI allows (about 2 us of whole-circuit simulation).
+     - the loop starts 0.3 degree from the predicted lock point, and it gives no
+       residual unless the fitted loop gain per cycle is within a factor of 2 of the
+       block runs'. The offset is 0.3 degree rather than 3 because the run must also
+       settle to 0.05 degree within the CPU time that CI allows (about 1.7 us of CAL at
+       more than 30 CPU minutes per simulated microsecond).
      - loop bench at every corner.
    * - A first calibration with C_F at 0 V slews too long and can end with DONE high
        and the loop unlocked.

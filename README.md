@@ -41,7 +41,23 @@ is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the list o
 in `signoff/pending`, which CI prints. While designing, `make sim BENCH=detector CORNER=tt`
 runs one bench at one corner.
 
-RUN_TIMES
+## Run times
+
+The whole macro is about 400 MOSFETs of the kit plus 28 in the standard-cell output buffers.
+The plan budgeted 9 to 10 CPU minutes per simulated microsecond for 220 MOSFETs. We measured
+RATE_FIGURE, so we changed the benches as follows:
+
+- the loop and range benches take the loop-node voltages from a short DC-like run of the loop
+  core with vcp forced (about 40 s) and the baseband phase from a run of the LO path alone
+  (about 25 s), instead of a transient of the whole control path (about 7 CPU minutes per
+  point);
+- the bridges of the sequencer read its input pins directly, and the output buffers are
+  sky130_fd_sc_hd__buf_1 and buf_2 instead of buf_2 and buf_4;
+- the two whole-macro decks use the KLU solver and device bypass (22 % faster on a 40 ns probe
+  of the macro), and the LO starts 0.2 us into the run, during WARMUP;
+- acquire and loop are allowed 110 minutes each instead of 45 and 20.
+
+BENCH_TIMES
 
 ## Files
 
