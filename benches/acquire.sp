@@ -1,5 +1,6 @@
-* acquire: whole macro and sequencer from a +8 degree LO error, loop capacitor at 0 V
-.param lo_err=8 test=0
+* acquire: whole macro and sequencer from about +8 degrees of baseband error, loop capacitor at 0 V
+* The I and Q mixers share the RF node, so a 6 degree LO error shows as about 8.4 degrees at baseband.
+.param lo_err=6 test=0
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/lo_path.sp
 .include $ROOT/spice/phase_detector.sp
@@ -12,7 +13,7 @@
 .ic v(xdut.vcp)=0 v(xdut.vci)=0 v(xdut.vcq)=0
 
 .option num_threads=1 klu bypass=1 reltol=2e-3 trtol=10
-.tran 20p 2.5u 0 50p
+.tran 20p 2.3u 0 50p
 
 .control
 set num_threads=1

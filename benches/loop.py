@@ -25,7 +25,7 @@ from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 LO_FREQUENCY = 2.4e9
 LO_ERROR_DEG = 8.0
-PRESET_OFFSET_DEG = 0.3
+PRESET_OFFSET_DEG = 0.35
 CYCLE = 100e-9
 LOOP_CAPACITANCE = 6e-12
 MAX_REMAINING_DEG = 0.05
@@ -130,12 +130,17 @@ def main():
     print(f"cal_cycles = {tail.size}")
     print(f"supply_current_ma = {-values['vdda_current'] * 1e3:.4f}")
 
-    # A run that has not settled, or a loop that does not move towards lock at the rate
-    # the block runs give, prints no residual, so the residual rows fail as not measured
-    # while the supply current above is still judged.
+    # A run that cannot settle in the cycles it is given, has not settled, or does not move
+    # towards lock at the rate the block runs give prints no residual, so the residual rows
+    # fail as not measured while the supply current above is still judged.
     print(f"fitted_phase_error_deg = {fit.settled:.4f}")
     ratio = fit.gain_per_cycle / gain_model
-    if fit.remaining > MAX_REMAINING_DEG:
+    predicted = abs(offset) * (1 - gain_model) ** cycles
+    print(f"predicted_remaining_deg = {predicted:.4f}")
+    if predicted > MAX_REMAINING_DEG:
+        print(f"loop: the block runs leave {predicted:.3f} deg after the {cycles} cycles "
+              "this run can afford", file=sys.stderr)
+    elif fit.remaining > MAX_REMAINING_DEG:
         print(f"loop: unsettled, {fit.remaining:.3f} deg of transient left", file=sys.stderr)
     elif not RATE_RANGE[0] <= ratio <= RATE_RANGE[1]:
         print(f"loop: loop gain {fit.gain_per_cycle:.3f} per cycle against {gain_model:.3f} "

@@ -100,9 +100,9 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - A loop bench preset at the predicted lock point passes a loop that never moves,
        and the model agrees with it.
      - serious
-     - the loop starts 0.3 degree from the predicted lock point, and it gives no
+     - the loop starts 0.35 degree from the predicted lock point, and it gives no
        residual unless the fitted loop gain per cycle is within a factor of 2 of the
-       block runs'. The offset is 0.3 degree rather than 3 because the run must also
+       block runs'. The offset is 0.35 degree rather than 3 because the run must also
        settle to 0.05 degree within the CPU time that CI allows (about 1.7 us of CAL at
        more than 30 CPU minutes per simulated microsecond).
      - loop bench at every corner.

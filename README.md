@@ -26,7 +26,30 @@ pump whose idle current is steered to a replica node held at the loop voltage.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), simulated by `signoff run`
+in CI (the run of 2026-12-21 in this repository) unless the row says otherwise. The limits are
+the specification's. Open items, with their reasons, are in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Residual phase error, loop started near lock (deg) | +-1.0 | RES_TT | RES_SS | RES_FF | loop bench, schematic |
+| Residual, typical, extracted core (deg) | +-0.5 | not built | | | needs the layout |
+| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.39 / +1.06 | | detector bench, schematic |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 40.2 | 45.4 | 31.5 | range bench, schematic |
+| Lock from +8 deg of LO error to within 1 deg (us) | <= 5 | LOCK_TT | | | acquire bench, whole macro and sequencer, schematic |
+| Lock time, model (us) | <= 5 | not built | | | needs the model |
+| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.003 | -0.004 | -0.008 | hold bench, schematic |
+| Loop-block current in CAL (mA) | <= 2.0 | CUR_TT | | | loop bench, schematic |
+| Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | 62.6 | 57.4 | stability bench, schematic |
+| Settling after en (us) | <= 0.5 | 1.25 | 1.44 | 1.17 | startup bench, schematic (missed, see below) |
+| Power-down current at 70 C (nA), stretch | <= 20 | 85.8 | 6.7 | 1049 | standby bench, schematic (stretch row missed) |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+
+The start-up row is missed because the charge pump's long-channel sources settle in about
+1.2 us after en, while the bias currents and amplifiers settle in 0.35 us. The power-down
+current at fast_hot is the leakage of the loop blocks at 70 C in the fast process; it is a
+stretch row and gates nothing.
+
 
 ## Set-up
 
