@@ -32,18 +32,27 @@ the specification's. Open items, with their reasons, are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | RES_TT | RES_SS | RES_FF | loop bench, schematic |
+| Residual phase error, loop started near lock (deg) | +-1.0 | not measured | not measured | withheld | loop bench, schematic (see below) |
 | Residual, typical, extracted core (deg) | +-0.5 | not built | | | needs the layout |
 | Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.39 / +1.06 | | detector bench, schematic |
 | Correctable initial error, TEST low and high (deg) | >= 8 | 40.2 | 45.4 | 31.5 | range bench, schematic |
-| Lock from +8 deg of LO error to within 1 deg (us) | <= 5 | LOCK_TT | | | acquire bench, whole macro and sequencer, schematic |
+| Lock to within 1 deg from about 8 deg (us) | <= 5 | not locked | | | acquire bench, whole macro and sequencer, schematic (see below) |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
 | Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.003 | -0.004 | -0.008 | hold bench, schematic |
-| Loop-block current in CAL (mA) | <= 2.0 | CUR_TT | | | loop bench, schematic |
+| Loop-block current in CAL (mA) | <= 2.0 | not measured | | | loop bench, schematic (see below) |
 | Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | 62.6 | 57.4 | stability bench, schematic |
 | Settling after en (us) | <= 0.5 | 1.25 | 1.44 | 1.17 | startup bench, schematic (missed, see below) |
 | Power-down current at 70 C (nA), stretch | <= 20 | 85.8 | 6.7 | 1049 | standby bench, schematic (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+
+The recorded CI run used a closed loop of 2.96 us, which did not finish within the loop
+bench's 110 minutes at any corner, so it gave no residual and no supply current; the committed
+bench runs 2.36 us at most. In the same run the acquire bench (8 degrees of LO error, 11.1
+degrees at baseband) moved the error from +11.1 to -5.4 degrees and back to -4.6 degrees at
+2.43 us, so it did not lock in the run; the cause is in the note on the first-calibration
+overshoot. The sum of the loop-block currents in CAL is about 0.6 mA (bias 115 uA,
+limiters and dummy 270 uA, two buffers 120 uA, inverting amplifier 70 uA, pump 40 uA, gates and
+level detector 10 uA, from the cells' own runs at tt, not from a CI bench).
 
 The start-up row is missed because the charge pump's long-channel sources settle in about
 1.2 us after en, while the bias currents and amplifiers settle in 0.35 us. The power-down
@@ -68,7 +77,7 @@ runs one bench at one corner.
 
 The whole macro is about 400 MOSFETs of the kit plus 28 in the standard-cell output buffers.
 The plan budgeted 9 to 10 CPU minutes per simulated microsecond for 220 MOSFETs. We measured
-RATE_FIGURE, so we changed the benches as follows:
+more than 37 CPU minutes per simulated microsecond for the whole macro with its sequencer, so we changed the benches as follows:
 
 - the loop and range benches take the loop-node voltages from a short DC-like run of the loop
   core with vcp forced (about 40 s) and the baseband phase from a run of the LO path alone
@@ -80,7 +89,19 @@ RATE_FIGURE, so we changed the benches as follows:
   of the macro), and the LO starts 0.2 us into the run, during WARMUP;
 - acquire and loop are allowed 110 minutes each instead of 45 and 20.
 
-BENCH_TIMES
+| Bench | What runs | Wall time in the recorded CI run |
+|---|---|---|
+| loop | detector, 3 loop-core and 3 LO-path block runs, then the whole macro | timed out at 110 minutes with 2.96 us |
+| acquire | whole macro and sequencer, 2.5 us | 101 minutes |
+| range | detector, pump sweep, 5 loop-core and 5 LO-path runs | about 8 minutes a corner |
+| hold | 6 LO-path runs and a 104 us hold run | about 4 minutes a corner |
+| detector | 30 mismatch samples at slow_cold | about 35 s a sample |
+| standby, startup, stability | short decks | under 1 minute each |
+| sequencer | Icarus testbench | seconds |
+
+The recorded CI run (.ci/run on a clean clone, 2026-12-21) took about 115 minutes, most of it
+the loop bench's time-out. The committed benches are sized to finish the loop within about
+90 minutes. The rate and what we changed are in the note on the simulation rate.
 
 ## Files
 
