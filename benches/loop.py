@@ -60,7 +60,8 @@ def path_phase(corner, vcp, tag):
 
 
 def closed_loop_deck(preset, stop):
-    includes = "\n".join(f".include {blockrun.ROOT / 'spice' / level}" for level in SPICE_LEVELS)
+    # the levels go in as text, so that $ROOT in the sequencer's d_cosim model is expanded too
+    includes = "\n".join((blockrun.ROOT / "spice" / level).read_text() for level in SPICE_LEVELS)
     conditions = " ".join(f"v(xdut.{node})={preset[key]:.5f}" for node, key in PRESET_NODES.items())
     return f"""* loop: whole macro and sequencer started near the predicted lock point
 .param lo_err={LO_ERROR_DEG} test=0
