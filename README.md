@@ -46,8 +46,9 @@ the specification's. Open items, with their reasons, are in `signoff/pending`.
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 
 The recorded CI run used a closed loop of 2.96 us, which did not finish within the loop
-bench's 110 minutes at any corner, so it gave no residual and no supply current; the committed
-bench runs 2.36 us at most. In the same run the acquire bench (8 degrees of LO error, 11.1
+bench's 110 minutes at any corner, so it gave no residual and no supply current. Its sequencer
+was also not loaded in that bench (see the note on the loop bench's d_cosim path). The
+committed bench runs 2.36 us at most, with the sequencer. In the same run the acquire bench (8 degrees of LO error, 11.1
 degrees at baseband) moved the error from +11.1 to -5.4 degrees and back to -4.6 degrees at
 2.43 us, so it did not lock in the run; the cause is in the note on the first-calibration
 overshoot. The sum of the loop-block currents in CAL is about 0.6 mA (bias 115 uA,
