@@ -41,22 +41,7 @@ PRESET_NODES = {"vcp": "vcp", "vq": "vq_v", "vi": "vi_v", "vci": "vci_v", "vcq":
 
 
 def path_phase(corner, vcp, tag):
-    """Baseband phase error with vcp forced, and the loop nodes it gives.
-
-    The loop nodes come from the real amplifiers, lowpass and track switches with the
-    pump idle; the LO path then runs with its gates at the held voltages.
-    """
-    nodes, _ = blockrun.run(corner, f"core_{tag}", blockrun.deck("core_dc.sp"),
-                            {"vcp": f"{vcp:.5f}"},
-                            need=["vq_v", "vi_v", "vci_v", "vcq_v", "vref_v", "li_v", "lq_v"])
-    phase, _ = blockrun.run(corner, f"lo_{tag}", blockrun.deck("lo_phase.sp"),
-                            {"vcp": f"{nodes['vcq_v']:.6f}",
-                             "vref": f"{(nodes['vci_v'] + nodes['vcq_v']) / 2:.6f}",
-                             "lo_err": LO_ERROR_DEG},
-                            need=["bb_phase_deg"])
-    nodes["phase_deg"] = phase["bb_phase_deg"]
-    nodes["vcp"] = vcp
-    return nodes
+    return blockrun.control_phase(corner, vcp, tag, lo_err=LO_ERROR_DEG)
 
 
 def closed_loop_deck(preset, stop):

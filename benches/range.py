@@ -47,21 +47,6 @@ def pump_window(corner, vref):
     return edges
 
 
-def path_phase(corner, vcp, test, tag):
-    """Baseband phase at vcp through the real loop amplifiers, lowpass, track switches
-    and delay lines, with TEST as given."""
-    nodes, _ = blockrun.run(corner, f"core_{tag}", blockrun.deck("core_dc.sp"),
-                            {"vcp": f"{vcp:.5f}", "test": test},
-                            need=["vci_v", "vcq_v", "vref_v", "vcp_current"])
-    phase, _ = blockrun.run(corner, f"lo_{tag}", blockrun.deck("lo_phase.sp"),
-                            {"vcp": f"{nodes['vcq_v']:.6f}",
-                             "vref": f"{(nodes['vci_v'] + nodes['vcq_v']) / 2:.6f}",
-                             "lo_err": 0, "test": test},
-                            need=["bb_phase_deg"])
-    nodes["phase_deg"] = phase["bb_phase_deg"]
-    return nodes
-
-
 def main():
     corner = blockrun.Corner()
 
@@ -73,13 +58,13 @@ def main():
     corrects_negative = detector["charge_a_fc"] > 0
     corrects_positive = detector["charge_b_fc"] < 0
 
-    reference = path_phase(corner, 1.05, 0, "vref")
+    reference = blockrun.control_phase(corner, 1.05, "vref")
     vref = reference["vref_v"]
     low, high = pump_window(corner, vref)
 
     results = {}
     for test in (0, 1):
-        phases = {name: path_phase(corner, voltage, test, f"{name}_t{test}")["phase_deg"]
+        phases = {name: blockrun.control_phase(corner, voltage, f"{name}_t{test}", test=test)["phase_deg"]
                   for name, voltage in (("low", low), ("high", high))}
         positive = lock_phase - phases["low"] if corrects_positive else 0.0
         negative = phases["high"] - lock_phase if corrects_negative else 0.0
