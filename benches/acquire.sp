@@ -1,6 +1,6 @@
-* acquire: whole macro and sequencer from about +8 degrees of baseband error, loop capacitor at 0 V
-* The I and Q mixers share the RF node, so a 6 degree LO error shows as about 8.4 degrees at baseband.
-.param lo_err=6 test=0
+* acquire: whole macro and sequencer from a +8 degree LO error, loop capacitor at 0 V
+* The I and Q mixers share the RF node, so the error at baseband is about 1.34 times larger.
+.param lo_err=8 test=0
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/lo_path.sp
 .include $ROOT/spice/phase_detector.sp

@@ -51,7 +51,8 @@ was also not loaded in that bench (see the note on the loop bench's d_cosim path
 committed bench runs 2.36 us at most, with the sequencer. In the same run the acquire bench (8 degrees of LO error, 11.1
 degrees at baseband) moved the error from +11.1 to -5.4 degrees and back to -4.6 degrees at
 2.43 us, so it did not lock in the run; the cause is in the note on the first-calibration
-overshoot. The sum of the loop-block currents in CAL is about 0.6 mA (bias 115 uA,
+overshoot. A 1.06 us run of the committed closed-loop deck at tt outside CI drew 0.59 mA from VDDA in
+CAL. The sum of the loop-block currents in CAL is about 0.6 mA (bias 115 uA,
 limiters and dummy 270 uA, two buffers 120 uA, inverting amplifier 70 uA, pump 40 uA, gates and
 level detector 10 uA, from the cells' own runs at tt, not from a CI bench).
 
@@ -78,7 +79,7 @@ runs one bench at one corner.
 
 The whole macro is about 400 MOSFETs of the kit plus 28 in the standard-cell output buffers.
 The plan budgeted 9 to 10 CPU minutes per simulated microsecond for 220 MOSFETs. We measured
-more than 37 CPU minutes per simulated microsecond for the whole macro with its sequencer, so we changed the benches as follows:
+about 40 CPU minutes per simulated microsecond for the whole macro with its sequencer at first, and 18.5 after the changes below:
 
 - the loop and range benches take the loop-node voltages from a short DC-like run of the loop
   core with vcp forced (about 40 s) and the baseband phase from a run of the LO path alone
@@ -93,7 +94,7 @@ more than 37 CPU minutes per simulated microsecond for the whole macro with its 
 | Bench | What runs | Wall time in the recorded CI run |
 |---|---|---|
 | loop | detector, 3 loop-core and 3 LO-path block runs, then the whole macro | timed out at 110 minutes with 2.96 us |
-| acquire | whole macro and sequencer, 2.5 us | 101 minutes |
+| acquire | whole macro and sequencer, 2.5 us (now 2.3 us) | 101 minutes |
 | range | detector, pump sweep, 5 loop-core and 5 LO-path runs | about 8 minutes a corner |
 | hold | 6 LO-path runs and a 104 us hold run | about 4 minutes a corner |
 | detector | 30 mismatch samples at slow_cold | about 35 s a sample |
