@@ -1,6 +1,6 @@
 """Phase error of baseband I/Q, one value per baseband cycle.
 
-The error is the lead of baseband Q over baseband I, in degrees, minus 90. Both
+The error is the phase by which baseband Q leads baseband I, in degrees, minus 90. Both
 differential signals are first averaged over one LO period, which removes the LO
 feedthrough exactly, and the same delay falls on I and Q.
 """
