@@ -5,8 +5,9 @@ held control voltages, the LO path run at those voltages gives the baseband phas
 the detector bench gives the phase at which the net pump charge is zero. The whole macro with its
 sequencer then starts a fixed offset away from that point, and the per-cycle phase of
 its baseband output is fitted. The figure is the settled value of the fit. No figure is
-printed when the transient left at the end exceeds 0.05 degree, or when the loop does not
-move towards lock at roughly the rate the block runs predict.
+printed when the fit leaves more than 0.05 degree rms, when the transient left at the end
+exceeds 0.05 degree, or when the loop does not move towards lock at roughly the rate the
+block runs predict.
 """
 
 import math
@@ -29,6 +30,7 @@ PRESET_OFFSET_DEG = 0.35
 CYCLE = 100e-9
 LOOP_CAPACITANCE = 6e-12
 MAX_REMAINING_DEG = 0.05
+MAX_FIT_RMS_DEG = 0.05
 SETTLED_TARGET_DEG = 0.03
 CAL_CYCLES_MIN, CAL_CYCLES_MAX = 12, 14
 CAL_START_ESTIMATE = 0.66e-6
@@ -113,12 +115,14 @@ def main():
     print(f"loop_gain_model = {gain_model:.4f}")
     print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
     print(f"remaining_deg = {fit.remaining:.4f}")
+    print(f"fit_rms_deg = {fit.rms:.4f}")
     print(f"cal_cycles = {tail.size}")
     print(f"supply_current_ma = {-values['vdda_current'] * 1e3:.4f}")
 
-    # A run that cannot settle in the cycles it is given, has not settled, or does not move
-    # towards lock at the rate the block runs give prints no residual, so the residual rows
-    # fail as not measured while the supply current above is still judged.
+    # A run that cannot settle in the cycles it is given, whose tail is no single decay, that
+    # has not settled, or that does not move towards lock at the rate the block runs give
+    # prints no residual, so the residual rows fail as not measured while the supply current
+    # above is still judged.
     print(f"fitted_phase_error_deg = {fit.settled:.4f}")
     ratio = fit.gain_per_cycle / gain_model
     predicted = abs(offset) * (1 - gain_model) ** cycles
@@ -126,6 +130,8 @@ def main():
     if predicted > MAX_REMAINING_DEG:
         print(f"loop: the block runs leave {predicted:.3f} deg after the {cycles} cycles "
               "this run can afford", file=sys.stderr)
+    elif fit.rms > MAX_FIT_RMS_DEG:
+        print(f"loop: the tail is no single decay (fit rms {fit.rms:.3f} deg)", file=sys.stderr)
     elif fit.remaining > MAX_REMAINING_DEG:
         print(f"loop: unsettled, {fit.remaining:.3f} deg of transient left", file=sys.stderr)
     elif not RATE_RANGE[0] <= ratio <= RATE_RANGE[1]:
