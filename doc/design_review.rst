@@ -62,8 +62,8 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - The loop bench read the phase before the loop had settled.
      - serious
      - the loop starts near the lock point predicted by its own block runs, every cycle's
-       phase is logged, the tail is fitted, and the run fails with more than 0.05 degree
-       of transient left.
+       phase is logged, the tail is fitted, and no residual is given with more than 0.05
+       degree of transient left or a fit that leaves more than 0.05 degree rms.
      - pytest cases of the tail fit approaching from both sides; loop bench.
    * - Whole-circuit runs near 9 CPU minutes per simulated microsecond break a 30-minute
        time-out.
