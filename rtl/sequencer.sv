@@ -1,9 +1,11 @@
 // Calibration sequencer of pigment-lock. A rising edge of START (synchronised by
 // two flops, acting from IDLE or OFF) powers the loop up for WARMUP, precharges the
 // loop capacitor to vref when the level detector finds it below the control window,
-// and checks that baseband edges arrive on Ip. CAL then runs the loop with the track
-// switches closed, HOLD opens them while the loop is still powered, and the loop powers
-// down with DONE high. Without a tone it returns to IDLE with NO_TONE high.
+// and checks that baseband edges arrive on Ip. During a precharge the track switches
+// close too, so that the hold capacitors start CAL at the loop's voltages; otherwise they
+// keep the previous trim until CAL. CAL runs the loop with the track switches closed, HOLD
+// opens them while the loop is still powered, and the loop powers down with DONE high.
+// Without a tone it returns to IDLE with NO_TONE high.
 
 `timescale 1ns / 1ps
 
@@ -151,7 +153,7 @@ module sequencer #(
       en <= (state == WARMUP) || (state == CAL) || (state == HOLD);
       preset <= (state == WARMUP) && precharge;
       pump <= (state == CAL);
-      track <= (state == CAL);
+      track <= (state == CAL) || ((state == WARMUP) && precharge);
     end
   end
 

@@ -65,7 +65,7 @@ module tb_sequencer;
     m_en = (state_before == M_WARMUP) || (state_before == M_CAL) || (state_before == M_HOLD);
     m_preset = (state_before == M_WARMUP) && m_precharge;
     m_pump = state_before == M_CAL;
-    m_track = state_before == M_CAL;
+    m_track = (state_before == M_CAL) || ((state_before == M_WARMUP) && m_precharge);
 
     case (state_before)
       M_IDLE, M_OFF:
@@ -124,6 +124,16 @@ module tb_sequencer;
   int precharges = 0;
 
   always @(posedge preset) precharges++;
+
+  // the hold capacitors follow the loop in WARMUP only while C_F is precharged
+  int warmup_tracks = 0;
+  always @(posedge track) if (!pump) warmup_tracks++;
+  always @(negedge clk) begin
+    if (rst_n === 1'b1 && en === 1'b1 && pump === 1'b0 && track !== preset) begin
+      failures++;
+      if (failures <= 5) $display("track %b differs from preset %b outside CAL at %0t", track, preset, $time);
+    end
+  end
 
   task automatic compare(input string where);
     logic [6:0] got;
@@ -186,6 +196,24 @@ module tb_sequencer;
       $display("no DONE after a full calibration");
     end
     calibrations++;
+    if (warmup_tracks != 1) begin
+      failures++;
+      $display("first calibration: track closed %0d times in WARMUP, expected once", warmup_tracks);
+    end
+
+    // a recalibration with C_F in the window keeps the held trim until CAL
+    cf_low = 1'b0;
+    pulse_start();
+    wait_clocks(WARMUP + CAL + HOLD + 10);
+    if (!done) begin
+      failures++;
+      $display("no DONE after a recalibration");
+    end
+    calibrations++;
+    if (warmup_tracks != 1) begin
+      failures++;
+      $display("recalibration: track closed in WARMUP without a precharge");
+    end
 
     tone_on = 1'b0;
     pulse_start();
@@ -226,6 +254,7 @@ module tb_sequencer;
     $display("calibrations = %0d", calibrations);
     $display("no_tone_runs = %0d", no_tone_runs);
     $display("precharges = %0d", precharges);
+    $display("warmup_tracks = %0d", warmup_tracks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
