@@ -10,10 +10,11 @@
 .include $ROOT/benches/macro_stimulus.sp
 
 * first power-up: every loop node discharged
-.ic v(xdut.vcp)=0 v(xdut.vci)=0 v(xdut.vcq)=0
+.ic v(xdut.vcp)=0 v(xdut.vci)=0 v(xdut.vcq)=0 v(xdut.xcore.xlowpass_i.mid)=0 v(xdut.xcore.xlowpass_q.mid)=0
 
-.option num_threads=1 klu bypass=1 reltol=2e-3 trtol=10
-.tran 20p 2.3u 0 50p
+.option num_threads=1 klu
+.include $ROOT/benches/numerics.sp
+.tran 20p 2.9u 0 50p
 
 .control
 set num_threads=1

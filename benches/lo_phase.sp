@@ -4,6 +4,7 @@
 .param per_lo={1/2.4e9} edge=30p
 .param delay_q={per_lo/4 + lo_err/360*per_lo}
 .option num_threads=1
+.include $ROOT/benches/numerics.sp
 
 .include $ROOT/spice/lo_path.sp
 
@@ -49,7 +50,7 @@ xcl_qn2 bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 .save v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcq)
 * step is a fortieth of the LO period, the moving-average window below
-.tran 10.416667p 251n
+.tran 10.416667p 251n 0 2.5p
 
 .control
 set num_threads=1

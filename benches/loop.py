@@ -32,7 +32,7 @@ LOOP_CAPACITANCE = 6e-12
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
 SETTLED_TARGET_DEG = 0.03
-CAL_CYCLES_MIN, CAL_CYCLES_MAX = 12, 14
+CAL_CYCLES_MIN, CAL_CYCLES_MAX = 12, 26
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
 RATE_RANGE = (0.5, 2.0)
@@ -56,7 +56,8 @@ def closed_loop_deck(preset, stop):
 {includes}
 .include {blockrun.ROOT / 'benches' / 'macro_stimulus.sp'}
 .ic {conditions}
-.option num_threads=1 klu bypass=1 reltol=2e-3 trtol=10
+.option num_threads=1 klu
+.include {blockrun.ROOT / 'benches' / 'numerics.sp'}
 .tran 20p {stop:.4e} 0 50p
 .control
 set num_threads=1
@@ -124,6 +125,7 @@ def main():
     # prints no residual, so the residual rows fail as not measured while the supply current
     # above is still judged.
     print(f"fitted_phase_error_deg = {fit.settled:.4f}")
+    print(f"prediction_error_deg = {fit.settled - lock_phase:.4f}")
     ratio = fit.gain_per_cycle / gain_model
     predicted = abs(offset) * (1 - gain_model) ** cycles
     print(f"predicted_remaining_deg = {predicted:.4f}")
