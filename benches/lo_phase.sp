@@ -3,7 +3,7 @@
 .param vcp=1.05 vref=1.05 test=0 lo_err=0
 .param per_lo={1/2.4e9} edge=30p
 .param delay_q={per_lo/4 + lo_err/360*per_lo}
-.option num_threads=1
+.option num_threads=1 reltol=2e-3 trtol=3
 
 .include $ROOT/spice/lo_path.sp
 
@@ -47,13 +47,32 @@ xcl_qp2 bbqp 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcl_qn1 bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcl_qn2 bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
-.save v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcq)
+.save v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcq) v(vddd)
+.save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 * step is a fortieth of the LO period, the moving-average window below
 .tran 10.416667p 251n
 
 .control
 set num_threads=1
 run
+
+* high time at the mixer gates over 480 LO periods
+let t_lo_start = 50n
+let t_lo_end = 250n
+let v_half = mean(v(vddd)) / 2
+let nt = length(time)
+let dt = time[1, nt - 1] - time[0, nt - 2]
+let in_window = (time[0, nt - 2] ge t_lo_start) * (time[1, nt - 1] le t_lo_end)
+foreach phase ip in qp qn
+  let a = v(xdut.lo_$phase)[0, nt - 2] - v_half
+  let b = v(xdut.lo_$phase)[1, nt - 1] - v_half
+  let above_a = a gt 0
+  let above_b = b gt 0
+  let cross = above_a + above_b - 2 * above_a * above_b
+  let part = above_a * above_b + cross * (above_a * a + above_b * b) / (abs(b - a) + (cross eq 0))
+  let duty = 100 * mean(part * dt * in_window) / mean(dt * in_window)
+  echo "duty_{$phase}_pct = $&duty"
+end
 
 * Average over exactly one LO period to remove the LO ripple on the baseband caps
 linearize v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcq)
@@ -104,6 +123,12 @@ if n_rise_i = 2 & n_fall_i = 2 & n_rise_q = 2 & n_fall_q = 2
   end
   let bb_phase_deg = (lead_rise + lead_fall) / 2 / per_bb * 360 - 90
   echo "bb_phase_deg = $&bb_phase_deg"
+  let amp_i = (vecmax(x_i) - vecmin(x_i)) / 2
+  let amp_q = (vecmax(x_q) - vecmin(x_q)) / 2
+  let gain_imbalance = 20 * log10(amp_i / amp_q)
+  echo "amp_i_v = $&amp_i"
+  echo "amp_q_v = $&amp_q"
+  echo "gain_imbalance_db = $&gain_imbalance"
   echo "vcp_v = $&vcp_v"
 else
   echo "lo_phase: expected two rising and two falling baseband crossings, found I $&n_rise_i $&n_fall_i Q $&n_rise_q $&n_fall_q"
