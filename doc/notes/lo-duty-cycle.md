@@ -8,7 +8,7 @@ The nfet of a delay line conducts only while its tap is low, so it slows only th
 
 ## Fix
 
-The second tap takes the other edge. Its stage is half the size of the input stage with twice the resistance, and it carries half the delay capacitance, so its charge rate is that of `dl` at every corner and K keeps its spread. Splitting the capacitance between the two taps keeps K within 6 % of the single-tap design.
+The second tap takes the other edge. Its stage is half the size of the input stage with twice the resistance, and it carries half the delay capacitance, so its charge rate is that of `dl` at every corner and K keeps its spread. With the capacitance split between the two taps, K is 5 to 6 % below that of the single-tap design at every corner.
 
 Two sizes matter beyond that scaling:
 
