@@ -89,6 +89,7 @@ def deck(name):
     return path.read_text()
 
 
+LO_FIGURES = ("duty_", "amp_", "gain_imbalance")
 CORE_NODES = ["vq_v", "vi_v", "vci_v", "vcq_v", "vref_v", "li_v", "lq_v", "vcp_current"]
 
 
@@ -107,4 +108,5 @@ def control_phase(corner, vcp, tag, lo_err=0, test=0):
                    need=["bb_phase_deg"])
     nodes["phase_deg"] = phase["bb_phase_deg"]
     nodes["vcp"] = vcp
+    nodes.update({name: value for name, value in phase.items() if name.startswith(LO_FIGURES)})
     return nodes

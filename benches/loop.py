@@ -29,6 +29,7 @@ LO_ERROR_DEG = 8.0
 PRESET_OFFSET_DEG = 0.35
 CYCLE = 100e-9
 LOOP_CAPACITANCE = 6e-12
+TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
 SETTLED_TARGET_DEG = 0.03
@@ -92,6 +93,7 @@ def main():
     if slope <= 0:
         raise MeasurementError(f"control path slope {slope:.1f} deg/V has the wrong sign")
     vcp_lock = first["vcp"] + (lock_phase - first["phase_deg"]) / slope
+    at_lock = path_phase(corner, vcp_lock, "lock")
     preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
     offset = preset["phase_deg"] - lock_phase
 
@@ -107,12 +109,22 @@ def main():
     np.savetxt(corner.folder / "loop_phase.txt", np.column_stack((times, errors)),
                header="time_s phase_error_deg")
     tail = errors[times > values["t_cal"] + SKIP_CYCLES * CYCLE]
+    warmup = errors[(times > values["t_cal"] - 2.5 * CYCLE) & (times <= values["t_cal"])]
+    if warmup.size == 0:
+        raise MeasurementError("no baseband cycle in the last WARMUP cycles")
     fit = fit_tail(tail)
 
     print(f"control_slope_deg_per_v = {slope:.2f}")
     print(f"detector_lock_deg = {lock_phase:.4f}")
     print(f"vcp_lock_v = {vcp_lock:.4f}")
+    print(f"lock_path_phase_deg = {at_lock['phase_deg']:.4f}")
+    for phase_name in ("ip", "in", "qp", "qn"):
+        print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
+    mean_amplitude = (at_lock["amp_i_v"] + at_lock["amp_q_v"]) / 2
+    print(f"lock_conversion_gain_db = {20 * math.log10(mean_amplitude / TONE_DIFFERENTIAL_V):.3f}")
+    print(f"lock_gain_imbalance_db = {at_lock['gain_imbalance_db']:.3f}")
     print(f"preset_offset_deg = {offset:.3f}")
+    print(f"preset_phase_error_deg = {warmup.mean() - preset['phase_deg']:.4f}")
     print(f"loop_gain_model = {gain_model:.4f}")
     print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
     print(f"remaining_deg = {fit.remaining:.4f}")
