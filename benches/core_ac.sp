@@ -60,10 +60,11 @@ XCbbqp_r qp_r 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 XCbbqn_r qn_r 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
 * vcp forced in both copies, with a step of dv and a 1 ns edge in one of them, and 5 us
-* later the pump's ripple at lock (UP then DN for a quarter cycle each, I T / 4 C_F). The
-* ripple is offset by its mean for the whole run, so that it starts without a step.
+* later the pump's ripple at lock (UP then DN for a quarter cycle each, I T / 4 C_F). Its
+* mean is taken off as it starts, so that the ripple brings no step of its own.
 Vstep vcp_x 0 pwl(0 {vcp} {tstep} {vcp} {tstep+1n} {vcp+dv})
-Vripple vcp_s vcp_x pulse({-ripple/4} {3*ripple/4} {tstep+5u} 25n 25n 0 100n)
+Vripple vcp_y vcp_x pulse(0 {ripple} {tstep+5u} 25n 25n 1p 100n)
+Vcentre vcp_s vcp_y pwl(0 0 {tstep+5u} 0 {tstep+5u+100n} {-ripple/4})
 Vrest vcp_r 0 {vcp}
 
 Xstep vcp_s ip_s in_s qp_s qn_s vq_s vi_s vci_s vcq_s VDDA VDDD core_bench
@@ -133,10 +134,10 @@ let r2 = abs(yq1 - yq[6000 + 6000])
 let tail_pole_khz = ln(r1 / r2) / (2*pi*1.5u) / 1e3
 print tail_pole_khz
 
-* ripple at the hold nodes, peak to peak over the last 0.5 us, where the ripple's
-* start has died out
-let rq = yq[17000,17999]
-let ri = yi[17000,17999]
+* ripple at the hold nodes, peak to peak over the last cycle; what is left of the ripple's
+* start adds about 0.01 to 0.03 mV there
+let rq = yq[17800,17999]
+let ri = yi[17800,17999]
 let rd = (rq - ri) / 2
 let ripple_vcq_mv = (vecmax(rq) - vecmin(rq)) * 1e3
 let ripple_vci_mv = (vecmax(ri) - vecmin(ri)) * 1e3
