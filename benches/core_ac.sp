@@ -29,8 +29,16 @@ Xlevel vcp en cf_low VDDA 0 level_detect
 * delay-line gates with the LO stopped low, where their channel capacitance is largest
 Xdli1 0 vci 0 delay_line
 Xdli2 0 vci 0 delay_line
+Xdli3 0 vci 0 delay_line
+Xdli4 0 vci 0 delay_line
+Xdli5 0 vci 0 delay_line
+Xdli6 0 vci 0 delay_line
 Xdlq1 0 vcq 0 delay_line
 Xdlq2 0 vcq 0 delay_line
+Xdlq3 0 vcq 0 delay_line
+Xdlq4 0 vcq 0 delay_line
+Xdlq5 0 vcq 0 delay_line
+Xdlq6 0 vcq 0 delay_line
 Catest atest 0 10p
 .ends core_bench
 

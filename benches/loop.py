@@ -21,6 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import blockrun  # noqa: E402
 from benches.blockrun import BlockRunError  # noqa: E402
 from measure.bbphase import cycle_phase  # noqa: E402
+from measure.loop_margin import control_path, margin, settling_cycles  # noqa: E402
 from measure.tailfit import fit_tail  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
@@ -32,7 +33,7 @@ LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
-SETTLED_TARGET_DEG = 0.03
+STEP_WINDOW = (3e-6, 8e-6)
 CAL_CYCLES_MIN, CAL_CYCLES_MAX = 12, 26
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
@@ -98,8 +99,14 @@ def main():
     offset = preset["phase_deg"] - lock_phase
 
     gain_model = slope * charge_per_degree / LOOP_CAPACITANCE
-    cycles = math.ceil(math.log(max(abs(offset), 0.1) / SETTLED_TARGET_DEG) / -math.log(1 - gain_model))
-    cycles = min(max(cycles, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
+
+    # loop dynamics from the control path's step response
+    _, step_folder = blockrun.run(corner, "core_ac", blockrun.deck("core_ac.sp"), need=["tail_pole_khz"])
+    frequencies = np.concatenate((np.geomspace(1e4, 4.9e6, 270), [0.5 / CYCLE]))
+    *_, path = control_path(step_folder / "core_ac_step.txt", frequencies, STEP_WINDOW[0], STEP_WINDOW[1])
+    crossover, phase_margin = margin(gain_model, CYCLE, frequencies, path)
+    needed = settling_cycles(gain_model, CYCLE, frequencies, path)
+    cycles = min(max(needed, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
     stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
 
     values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop),
@@ -126,6 +133,9 @@ def main():
     print(f"preset_offset_deg = {offset:.3f}")
     print(f"preset_phase_error_deg = {warmup.mean() - preset['phase_deg']:.4f}")
     print(f"loop_gain_model = {gain_model:.4f}")
+    print(f"loop_crossover_khz = {crossover / 1e3:.1f}")
+    print(f"loop_phase_margin_deg = {phase_margin:.1f}")
+    print(f"loop_settling_cycles = {needed}")
     print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
     print(f"remaining_deg = {fit.remaining:.4f}")
     print(f"fit_rms_deg = {fit.rms:.4f}")
@@ -139,11 +149,9 @@ def main():
     print(f"fitted_phase_error_deg = {fit.settled:.4f}")
     print(f"prediction_error_deg = {fit.settled - lock_phase:.4f}")
     ratio = fit.gain_per_cycle / gain_model
-    predicted = abs(offset) * (1 - gain_model) ** cycles
-    print(f"predicted_remaining_deg = {predicted:.4f}")
-    if predicted > MAX_REMAINING_DEG:
-        print(f"loop: the block runs leave {predicted:.3f} deg after the {cycles} cycles "
-              "this run can afford", file=sys.stderr)
+    if needed > cycles:
+        print(f"loop: the block runs need {needed} cycles to settle, and this run can afford {cycles}",
+              file=sys.stderr)
     elif fit.rms > MAX_FIT_RMS_DEG:
         print(f"loop: the tail is no single decay (fit rms {fit.rms:.3f} deg)", file=sys.stderr)
     elif fit.remaining > MAX_REMAINING_DEG:
@@ -159,6 +167,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BlockRunError, MeasurementError) as error:
+    except (BlockRunError, MeasurementError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
