@@ -18,9 +18,9 @@
 
 .control
 set num_threads=1
-save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.track) v(xdut.vcp) i(vdda)
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda)
 run
-meas tran t_cal WHEN v(xdut.track)=0.9 RISE=1
+meas tran t_cal WHEN v(xdut.pump)=0.9 RISE=1
 let bb_i = v(bbip) - v(bbin)
 let bb_q = v(bbqp) - v(bbqn)
 wrdata acquire_bb.txt bb_i bb_q

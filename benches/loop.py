@@ -63,9 +63,9 @@ def closed_loop_deck(preset, stop):
 .tran 20p {stop:.4e} 0 50p
 .control
 set num_threads=1
-save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.track) v(xdut.vcp) i(vdda)
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda)
 run
-meas tran t_cal WHEN v(xdut.track)=0.9 RISE=1
+meas tran t_cal WHEN v(xdut.pump)=0.9 RISE=1
 meas tran vdda_current AVG i(vdda) FROM={CAL_START_ESTIMATE + 0.1e-6:.4e} TO={stop:.4e}
 let bb_i = v(bbip) - v(bbin)
 let bb_q = v(bbqp) - v(bbqn)

@@ -1,0 +1,48 @@
+# Numerics of the LO-path decks
+
+The baseband phase of the LO path depends on the transient's maximum time step far more
+than on reltol or trtol. We checked it with benches/lo_phase.sp (LO path alone, 8 degrees of
+LO error, 2 pF loads, phase from the one-LO-period moving average) at each corner, on the
+schematic, on 2026-12-22. The reference is reltol 1e-4, trtol 1 and a 2.5 ps maximum step;
+reltol 1e-5, trtol 1 and 5 ps read 0.015 degree from it at tt.
+
+| reltol, trtol, maximum step | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1e-4, 1, 2.5 ps (reference) | 11.584 | 11.331 | 11.473 |
+| 2e-3, 3, 2.5 ps (chosen) | 11.602 | 11.321 | 11.459 |
+| 2e-3, 3, 5 ps | 11.550 | 11.324 | 11.547 |
+| 2e-3, 3, 10 ps | 11.286 | 11.375 | 11.872 |
+| 2e-3, 3, 50 ps | 11.226 | 12.129 | 11.894 |
+| 1e-4, 1, 10.4 ps | 11.563 | 11.328 | 11.330 |
+| 1e-3, 1, 20 ps | 11.470 | | 11.645 |
+| 2e-3, 1, 10 ps | 11.450 | | 11.824 |
+| 1e-3, 7, no maximum (ngspice defaults) | 11.453 | | |
+| 2e-3, 3, 10.4 ps, gear | 10.889 | | |
+
+Tightening reltol or trtol at a step of 10 ps or more does not converge, so the error is not
+one that the local truncation estimate sees. A 1 ns measurement filter placed on the baseband
+in the deck moved with the step exactly as the raw nodes did (fast_hot: 12.23, 11.86 and 11.46
+degrees at 50, 10 and 2.5 ps), so the error is in the simulated circuit and not in the phase
+measurement. We read it as the mixers sampling the 2.41 GHz tone at too few points, which
+no charge-based error estimate controls.
+
+Every LO-path deck therefore includes benches/numerics.sp (reltol 2e-3, trtol 3, and xtrtol
+3, because any XSPICE element otherwise resets trtol to 1), and the LO-path block runs take a
+2.5 ps maximum step. They cost about 45 CPU seconds a run against about 100 for the
+reference. The numerics bench repeats the check at every corner in CI and fails beyond 0.05
+degree. No deck sets device bypass.
+
+## The whole-macro decks
+
+The acquire deck and the loop bench's closed-loop deck use the same options with a 50 ps
+maximum step. A 0.4 us probe of the whole macro with its sequencer at tt (LO running from
+0.2 us) took 253 CPU seconds at 50 ps, 471 at 5 ps and 794 at 2.5 ps, so the converged step
+would make each whole-macro run three times longer than CI allows. At 50 ps the LO path
+alone reads 0.36 to 0.80 degree from the reference at a fixed trim, and the numerics bench
+prints that figure as macro_step_error_deg. In the closed loop this error acts like one more
+I/Q phase error of the LO path, which the loop trims out: the residual is set by where the
+detector sees zero net charge, and the detector and the phase measurement read the same
+simulated baseband. It does move the baseband phase at a given trim away from the block runs,
+which is why the loop bench prints preset_phase_error_deg, the macro's phase in the last
+WARMUP cycles minus the block runs' phase at the same preset voltages. The whole-macro step
+stays open on the pending list until a converged whole-macro run fits the CI time.
