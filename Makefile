@@ -11,7 +11,7 @@ CONFIG := signoff/pigment_lock.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl symbols test pytest signoff typ clean
+.PHONY: all deps netlist rtl symbols test pytest signoff typ clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_BENCHES := acquire loop
@@ -40,9 +40,12 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+deps:
+	python3 -m pip install -q -r requirements.txt
+
 test: pytest signoff
 
-pytest:
+pytest: deps
 	python3 -m pytest -q
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
@@ -58,7 +61,7 @@ sim: netlist rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # acquisition and closed loop at the typical corner, recorded under runs/typ
-typ: netlist rtl
+typ: deps netlist rtl
 	@mkdir -p runs/typ
 	@for bench in $(TYP_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee runs/typ/$$bench.txt || exit 1; \

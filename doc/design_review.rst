@@ -126,3 +126,104 @@ table. Where the covering run is not built yet, the row on the pending list says
        the start and the end of the hold, so each node's droop is converted with its own
        delay line's local slope.
      - hold bench.
+   * - The LO path's baseband phase reads 0.7 degree apart between the block runs'
+       numerics and the whole macro's, more than the loop bench's preset offset.
+     - serious
+     - one option set for every LO-path deck (reltol 2e-3, trtol 3, xtrtol 3), chosen
+       by a convergence check at three corners, with a 2.5 ps maximum step in the block
+       runs. The whole-macro decks keep a 50 ps step, which CI can afford; this stays on
+       the pending list.
+     - numerics bench at every corner in CI; note on numerics; the loop bench prints the
+       macro's phase in WARMUP against the block runs and its fitted lock point against
+       the predicted one.
+   * - An XSPICE element resets trtol to 1 and doubles the time points.
+     - reading
+     - xtrtol set equal to trtol in the shared option file.
+     - note on numerics.
+   * - A first calibration from an empty loop overshoots to -5.4 degrees.
+     - critical
+     - track closes together with the precharge of C_F in WARMUP, and stays open in
+       WARMUP on a recalibration.
+     - acquire bench from a cold start at tt; sequencer testbench cases of both paths;
+       the planted logic fault closes track for all of WARMUP.
+   * - The pump's long-channel sources settle after WARMUP, so CAL starts with UP and
+       DN apart.
+     - critical
+     - open, see the note on the pump start-up and the pending list.
+     - startup row at every corner; loop bench fitted gain against the block runs.
+   * - The weakest corner cannot settle within the CAL cycles that CI allowed.
+     - serious
+     - the loop bench sizes its run from the settling cycles of the control path's
+       step response (up to 26 cycles), and a faster lowpass settles fast_hot in 16.
+     - loop bench at every corner.
+   * - The README's run times are stale.
+     - minor
+     - rates and CI wall time taken again from the recorded CI run.
+     - README run-time table.
+   * - The typical lock point is -0.27 degree and the mismatch spread leaves 0.11
+       degree of margin.
+     - serious
+     - open (make mc).
+     - pending list.
+   * - An 8 degree LO error gives 11.1 degrees at baseband, because the mixers share
+       the RF node.
+     - reading
+     - the trim is taken under the tone's level and source impedance, which the
+       datasheet must state.
+     - make corners run at another tone level (pending).
+   * - A lock time is read from a run that swings through the band at its end.
+     - minor
+     - the band must hold for the last five cycles and the line through them must stay
+       inside it.
+     - pytest case of a swing through the band.
+   * - The detector bench drives the limiters with equal amplitudes that the macro
+       never gives.
+     - serious
+     - the LO duty-cycle fix keeps I and Q within 0.1 dB across the window; the bench
+       at the macro's amplitudes is open.
+     - loop bench prints the I/Q gain imbalance at lock; pending list.
+   * - Only Ip carries the sequencer's input load.
+     - serious
+     - open.
+     - pending list.
+   * - The precharge dumps C_F onto vref.
+     - serious
+     - see the pending list and the note on the pump start-up.
+     - startup row; acquire from a cold start.
+   * - The hold bench never bootstraps its track switch.
+     - minor
+     - open.
+     - pending list.
+   * - A recalibration does not start from the last trim.
+     - serious
+     - open (make corners).
+     - pending list.
+   * - The delay line slows one edge, so the LO duty cycle and the conversion gain
+       move with the trim.
+     - serious
+     - a second, half-size tap (dlb) on the complementary node carries one delay-line
+       unit, so both edges move; the mixer gates stay at 49 to 51 % high time.
+     - lo_phase prints the duty cycle and amplitudes; the loop bench prints them at the
+       lock point at every corner; note on the LO duty cycle.
+   * - The trim drifts while track is open and en is high.
+     - serious
+     - no deck sets device bypass; the hold bench with the LO running is open.
+     - pending list.
+   * - The settled tail is not one clean decay.
+     - minor
+     - bypass removed; the loop bench keeps its fit checks.
+     - loop bench at every corner.
+   * - Device bypass breaks charge on floating nodes.
+     - critical
+     - no deck sets bypass.
+     - note on numerics, which names the options of the LO-path decks.
+   * - The hold is measured with the LO stopped.
+     - serious
+     - open.
+     - pending list.
+   * - The loop rings slowly once its start-up is out of the way.
+     - serious
+     - the lowpass is three sections of rising impedance, which lifts the phase margin
+       at slow_cold from 45 to 54 degrees with the ripple kept near 0.03 degree.
+     - loop bench prints the crossover, phase margin and settling cycles at every
+       corner; note on the loop margin.
