@@ -37,9 +37,9 @@ XCbbqn BBQN 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 Vforce vcp 0 {vcp}
 
 Xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb
-+ ibp_limd VDDA 0 bias
++ ibp_limd ibn_pre ibn_start VDDA 0 bias
 Xdetector BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb ibp_limd
-+ ibn_pump ibn_rep VDDA 0 phase_detector
++ ibn_pump ibn_rep ibn_pre ibn_start VDDA 0 phase_detector
 Xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA 0 loop_core
 Xlevel vcp en cf_low VDDA 0 level_detect
 

@@ -38,9 +38,9 @@ ehold vcp_s VSS vref VSS 1
 vhold vcp vcp_s 0
 
 xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq
-+ ibp_limqb ibp_limd VDDA VSS bias
++ ibp_limqb ibp_limd ibn_pre ibn_start VDDA VSS bias
 xdut BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb ibp_limd
-+ ibn_pump ibn_rep VDDA VSS phase_detector
++ ibn_pump ibn_rep ibn_pre ibn_start VDDA VSS phase_detector
 xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA VSS loop_core
 
 .control

@@ -17,7 +17,7 @@ Xtest VDDD 0 0 VDDD VDDD test_high sky130_fd_sc_hd__buf_2
 
 * one loop core with its bias, C_F driven to vref - offset, delay-line gates and pad
 .subckt hold_case en test_en track vci vcq vref atest VDDA offset=0.09
-Xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb ibp_limd VDDA 0 bias
+Xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb ibp_limd ibn_pre ibn_start VDDA 0 bias
 XMrep ibn_rep ibn_rep 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 XMpump ibn_pump ibn_pump 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 XMplimi ibp_limi ibp_limi VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5

@@ -15,8 +15,8 @@ vpre preset VSS 0
 vhold vcp VSS {vcp}
 
 xbias en VSS vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb
-+ ibp_limd VDDA VSS bias
-xpump up upb dn dnb vcp vrep preset vref ibn_pump VDDA VSS charge_pump
++ ibp_limd ibn_pre ibn_start VDDA VSS bias
+xpump up upb dn dnb vcp vrep preset vref en ibn_pump ibn_start VDDA VSS charge_pump
 xrep vcp vrep vrep ibn_rep VDDA VSS buffer_amp
 cw_vrep vrep VSS 20f
 

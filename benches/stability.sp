@@ -7,7 +7,7 @@ Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 
 * bias and its consumers: limiters on idle baseband, the pump with its replica buffer
-Xbias VDDD VDDD vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb ibp_limd VDDA 0 bias
+Xbias VDDD VDDD vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb ibp_limd ibn_pre ibn_start VDDA 0 bias
 Vbbp bbp 0 0.31
 Vbbn bbn 0 0.29
 Xlimi bbp bbn ip VDDD ibp_limi VDDA 0 limiter
@@ -16,9 +16,17 @@ Xlimqb bbn bbp qn VDDD ibp_limqb VDDA 0 limiter
 Xlimd bbn bbp VDDD ibp_limd VDDA 0 limiter_dummy
 
 * pump idle, both currents steered to the replica node, whose buffer loop is opened at inn
-Xpump 0 VDDD 0 VDDD vcp vrep 0 vref ibn_pump VDDA 0 charge_pump
+Xpump 0 VDDD 0 VDDD vcp vrep 0 vref VDDD ibn_pump ibn_start VDDA 0 charge_pump
 Xreplica vcp replica_inn vrep ibn_rep VDDA 0 buffer_amp
 Cwire_vrep vrep 0 20f
+
+* precharge follower into a second C_F through a pump's closed preset switch, apart from the
+* loop, since its opened loop would otherwise pass vref onto vcp at full gain
+Xprecharge vref precharge_inn vfollow ibn_pre VDDA 0 buffer_amp
+XRisolate vpre vfollow 0 sky130_fd_pr__res_high_po W=1 L=15
+Xpump_precharge 0 VDDD 0 VDDD cf_precharge cf_precharge VDDD vpre VDDD 0 0 VDDA 0 charge_pump
+Ccf_precharge cf_precharge 0 6p
+Cwire_vpre vpre 0 10f
 
 * pump output held at vref on C_F
 Bcp cpx 0 V=v(vref)
@@ -56,6 +64,9 @@ Catest atest 0 10p
 Lreplica vrep replica_inn 1G
 Creplica replica_inn inject_replica 1
 Vreplica inject_replica 0 dc 0 ac 0
+Lprecharge vfollow precharge_inn 1G
+Cprecharge precharge_inn inject_precharge 1
+Vprecharge inject_precharge 0 dc 0 ac 0
 Lbuffer vq buffer_inn 1G
 Cbuffer buffer_inn inject_buffer 1
 Vbuffer inject_buffer 0 dc 0 ac 0
@@ -79,6 +90,12 @@ ac dec 40 1k 1G
 let loop = -v(vrep) / v(replica_inn)
 wrdata loop_replica.txt loop
 alter Vreplica ac=0
+
+alter Vprecharge ac=1
+ac dec 40 1k 1G
+let loop = -v(vfollow) / v(precharge_inn)
+wrdata loop_precharge.txt loop
+alter Vprecharge ac=0
 
 alter Vbuffer ac=1
 ac dec 40 1k 1G
@@ -110,6 +127,6 @@ let loop = -v(xbias.s) / v(xbias.sfb)
 wrdata loop_current.txt loop
 alter Vcurrent ac=0
 
-shell python3 $ROOT/measure/phase_margin.py replica=loop_replica.txt buffer=loop_buffer.txt inverter=loop_inverter.txt readout=loop_readout.txt vref=loop_vref.txt current=loop_current.txt
+shell python3 $ROOT/measure/phase_margin.py replica=loop_replica.txt precharge=loop_precharge.txt buffer=loop_buffer.txt inverter=loop_inverter.txt readout=loop_readout.txt vref=loop_vref.txt current=loop_current.txt
 .endc
 .end

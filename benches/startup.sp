@@ -7,13 +7,19 @@ pigment-lock loop blocks, settling after the enable edge
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 
-* WARMUP after a first power-up: en rises at t = 0, the precharge follows three clocks later
+* first calibration after power-up, sequencer outputs at 32 MHz: en rises at t = 0, the
+* precharge is decided at WARMUP count 3 and preset rises four clocks after en, together
+* with track; preset falls when CAL begins, 16 clocks after en, and track stays closed
+.param clock=31.25n
 Venable enable_in 0 pulse(0 {vddd} 0 100p 100p 10u 20u)
 Xenable enable_in 0 0 VDDD VDDD en sky130_fd_sc_hd__buf_4
-Vpreset preset_in 0 pulse(0 {vddd} 94n 100p 100p 10u 20u)
+Vpreset preset_in 0 pulse(0 {vddd} {4*clock} 100p 100p {12*clock} 20u)
 Xpreset preset_in 0 0 VDDD VDDD preset sky130_fd_sc_hd__buf_4
+Vtrack track_in 0 pulse(0 {vddd} {4*clock} 100p 100p 10u 20u)
+Xtrack track_in 0 0 VDDD VDDD track sky130_fd_sc_hd__buf_2
 Xtest 0 0 0 VDDD VDDD test_en sky130_fd_sc_hd__buf_4
-Xtrack 0 0 0 VDDD VDDD track sky130_fd_sc_hd__buf_2
+
+* pump held low: with the baseband sources still, a running pump would only ramp C_F
 Xpump 0 0 0 VDDD VDDD pump sky130_fd_sc_hd__buf_2
 
 * mixer outputs at the RF common mode with a small difference, so the limiters sit still
@@ -29,7 +35,7 @@ XCbbqp BBQP 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 XCbbqn BBQN 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
 * bias, its current into each consumer read by a 0 V source
-Xbias en test_en vref b_rep b_loop b_inv ibn_read b_pump b_limi b_limq b_limqb b_limd VDDA 0 bias
+Xbias en test_en vref b_rep b_loop b_inv ibn_read b_pump b_limi b_limq b_limqb b_limd ibn_pre ibn_start VDDA 0 bias
 Vrep b_rep ibn_rep 0
 Vloop b_loop ibn_loop 0
 Vinv b_inv ibn_inv 0
@@ -40,7 +46,7 @@ Vlimqb ibp_limqb b_limqb 0
 Vlimd ibp_limd b_limd 0
 
 Xdetector BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb ibp_limd
-+ ibn_pump ibn_rep VDDA 0 phase_detector
++ ibn_pump ibn_rep ibn_pre ibn_start VDDA 0 phase_detector
 Xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA 0 loop_core
 Xlevel vcp en cf_low VDDA 0 level_detect
 
@@ -51,8 +57,9 @@ Xdlq1 0 vcq 0 delay_line
 Xdlq2 0 vcq 0 delay_line
 Catest atest 0 10p
 
-* first power-up: the loop capacitor is empty
-.ic v(vcp)=0
+* first power-up: the loop capacitor, the lowpass ladders and the hold capacitors are empty
+.ic v(vcp)=0 v(xcore.li)=0 v(xcore.lq)=0 v(xcore.xlowpass_i.mid)=0 v(xcore.xlowpass_q.mid)=0
++ v(vci)=0 v(vcq)=0
 
 .save v(en) v(vref) v(vcp) v(vq) v(vi) v(xdetector.xpump.gn) v(xdetector.xpump.pb) v(xdetector.xpump.pc) i(Vrep) i(Vloop) i(Vinv) i(Vpump) i(Vlimi) i(Vlimq) i(Vlimqb) i(Vlimd)
 

@@ -6,12 +6,12 @@
 Xlo LOIP LOIN LOQP LOQN RFP RFN BBIP BBIN BBQP BBQN vci vcq test_en VDDD VSS lo_path
 
 Xdetector BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb ibp_limd
-+ ibn_pump ibn_rep VDDA VSS phase_detector
++ ibn_pump ibn_rep ibn_pre ibn_start VDDA VSS phase_detector
 
 Xcore vcp vref vq vi vci vcq ATEST track ibn_loop ibn_inv ibn_read VDDA VSS loop_core
 
 Xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq
-+ ibp_limqb ibp_limd VDDA VSS bias
++ ibp_limqb ibp_limd ibn_pre ibn_start VDDA VSS bias
 
 Xlevel vcp en cf_low VDDA VSS level_detect
 

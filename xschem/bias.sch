@@ -16,8 +16,10 @@ C {devices/opin.sym} -200 320 0 0 {name=p8 lab=ibp_limi}
 C {devices/opin.sym} -200 360 0 0 {name=p9 lab=ibp_limq}
 C {devices/opin.sym} -200 400 0 0 {name=p10 lab=ibp_limqb}
 C {devices/opin.sym} -200 440 0 0 {name=p11 lab=ibp_limd}
-C {devices/iopin.sym} -200 480 0 0 {name=p12 lab=VDDA}
-C {devices/iopin.sym} -200 520 0 0 {name=p13 lab=VSS}
+C {devices/opin.sym} -200 480 0 0 {name=p14 lab=ibn_pre}
+C {devices/opin.sym} -200 520 0 0 {name=p15 lab=ibn_start}
+C {devices/iopin.sym} -200 560 0 0 {name=p12 lab=VDDA}
+C {devices/iopin.sym} -200 600 0 0 {name=p13 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mle1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -506,3 +508,39 @@ C {devices/lab_pin.sym} 400 3080 0 1 {name=l219 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 3110 0 0 {name=l220 sig_type=std_logic lab=so_ibp_limd}
 C {devices/lab_pin.sym} 440 3080 0 0 {name=l221 sig_type=std_logic lab=VSS}
 T {output switch} 470 3120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3080 0 0 {name=Mo_ibn_pre W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 3050 0 1 {name=l222 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 820 3080 0 0 {name=l223 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 860 3110 0 1 {name=l224 sig_type=std_logic lab=so_ibn_pre}
+C {devices/lab_pin.sym} 860 3080 0 1 {name=l225 sig_type=std_logic lab=VDDA}
+T {ibn_pre, 10 uA, precharge follower} 970 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 3080 0 0 {name=Ms_ibn_pre W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 3050 0 1 {name=l226 sig_type=std_logic lab=so_ibn_pre}
+C {devices/lab_pin.sym} 1420 3080 0 0 {name=l227 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1460 3110 0 1 {name=l228 sig_type=std_logic lab=ibn_pre}
+C {devices/lab_pin.sym} 1460 3080 0 1 {name=l229 sig_type=std_logic lab=VDDA}
+T {output switch} 1570 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 3080 0 0 {name=Mo_ibn_start W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2060 3050 0 1 {name=l230 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2020 3080 0 0 {name=l231 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2060 3110 0 1 {name=l232 sig_type=std_logic lab=so_ibn_start}
+C {devices/lab_pin.sym} 2060 3080 0 1 {name=l233 sig_type=std_logic lab=VDDA}
+T {ibn_start, 1 uA, reference of the pump start-up comparator} 2170 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 3080 0 0 {name=Ms_ibn_start W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2660 3050 0 1 {name=l234 sig_type=std_logic lab=so_ibn_start}
+C {devices/lab_pin.sym} 2620 3080 0 0 {name=l235 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2660 3110 0 1 {name=l236 sig_type=std_logic lab=ibn_start}
+C {devices/lab_pin.sym} 2660 3080 0 1 {name=l237 sig_type=std_logic lab=VDDA}
+T {output switch} 2770 3040 0 0 0.2 0.2 {}

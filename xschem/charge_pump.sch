@@ -11,10 +11,12 @@ C {devices/ipin.sym} -300 90 0 0 {name=p4 lab=dnb}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=vcp}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=vrep}
 C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=preset}
-C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=vref}
-C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=ibn}
-C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VDDA}
-C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=VSS}
+C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=vpre}
+C {devices/ipin.sym} -300 240 0 0 {name=p12 lab=en}
+C {devices/iopin.sym} -300 270 0 0 {name=p9 lab=ibn}
+C {devices/iopin.sym} -300 300 0 0 {name=p13 lab=ibs}
+C {devices/iopin.sym} -300 330 0 0 {name=p10 lab=VDDA}
+C {devices/iopin.sym} -300 360 0 0 {name=p11 lab=VSS}
 T {steered wide-swing cascode charge pump with replica node} -300 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RN W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=ibn}
@@ -197,14 +199,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l80 lab=vcp}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=preset}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 lab=vref}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 lab=vpre}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l83 lab=VSS}
 T {precharge, nfet half} 130 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPP W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l84 lab=vref}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l84 lab=vpre}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l85 lab=presetb}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l86 lab=vcp}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l87 lab=VDDA}
@@ -225,3 +227,167 @@ C {devices/lab_pin.sym} 1820 1070 0 1 {name=l92 lab=VDDA}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l93 lab=preset}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l94 lab=presetb}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l95 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MEA W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l96 lab=VDDA}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l97 lab=en}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l98 lab=enb}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l99 lab=VDDA}
+T {enable inverter} 130 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=MEB W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1290 0 1 {name=l100 lab=enb}
+C {devices/lab_pin.sym} 580 1320 0 0 {name=l101 lab=en}
+C {devices/lab_pin.sym} 620 1350 0 1 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 620 1320 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=MGS W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1290 0 1 {name=l104 lab=ibs}
+C {devices/lab_pin.sym} 1180 1320 0 0 {name=l105 lab=gn}
+C {devices/lab_pin.sym} 1220 1350 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1220 1320 0 1 {name=l107 lab=VSS}
+T {start-up sense of gn, 1.6 uA at the final gn against the 1.2 uA of ibs} 1330 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=MGC W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1290 0 1 {name=l108 lab=ibs}
+C {devices/lab_pin.sym} 1780 1320 0 0 {name=l109 lab=enb}
+C {devices/lab_pin.sym} 1820 1350 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 1820 1320 0 1 {name=l111 lab=VSS}
+T {holds the kick off while en is low} 1930 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MGI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l112 lab=VDDA}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l113 lab=ibs}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l114 lab=kg}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l115 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=MGI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1510 0 1 {name=l116 lab=kg}
+C {devices/lab_pin.sym} 580 1540 0 0 {name=l117 lab=ibs}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 620 1540 0 1 {name=l119 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1540 0 0 {name=MGK W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1510 0 1 {name=l120 lab=VDDA}
+C {devices/lab_pin.sym} 1180 1540 0 0 {name=l121 lab=kg}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l122 lab=gn}
+C {devices/lab_pin.sym} 1220 1540 0 1 {name=l123 lab=VDDA}
+T {gn kick, about 50 uA} 1330 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1540 0 0 {name=MBS W=10 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1510 0 1 {name=l124 lab=VDDA}
+C {devices/lab_pin.sym} 1780 1540 0 0 {name=l125 lab=pb}
+C {devices/lab_pin.sym} 1820 1570 0 1 {name=l126 lab=cb}
+C {devices/lab_pin.sym} 1820 1540 0 1 {name=l127 lab=VDDA}
+T {start-up sense of pb, an eighth of MPRA} 1930 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MBR W=3.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l128 lab=cb}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l129 lab=gn}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l131 lab=VSS}
+T {against a copy of MNCA, trips near 75 pct of the final current} 130 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1760 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1730 0 1 {name=l132 lab=VDDA}
+C {devices/lab_pin.sym} 580 1760 0 0 {name=l133 lab=en}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=l134 lab=cb}
+C {devices/lab_pin.sym} 620 1760 0 1 {name=l135 lab=VDDA}
+T {holds the kick off while en is low} 730 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=MBI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1730 0 1 {name=l136 lab=VDDA}
+C {devices/lab_pin.sym} 1180 1760 0 0 {name=l137 lab=cb}
+C {devices/lab_pin.sym} 1220 1790 0 1 {name=l138 lab=kb}
+C {devices/lab_pin.sym} 1220 1760 0 1 {name=l139 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1760 0 0 {name=MBI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1730 0 1 {name=l140 lab=kb}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l141 lab=cb}
+C {devices/lab_pin.sym} 1820 1790 0 1 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 1820 1760 0 1 {name=l143 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MBK W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l144 lab=pb}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l145 lab=kb}
+C {devices/lab_pin.sym} 20 2010 0 1 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l147 lab=VSS}
+T {pb kick} 130 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1980 0 0 {name=MCS W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1950 0 1 {name=l148 lab=VDDA}
+C {devices/lab_pin.sym} 580 1980 0 0 {name=l149 lab=pc}
+C {devices/lab_pin.sym} 620 2010 0 1 {name=l150 lab=cc}
+C {devices/lab_pin.sym} 620 1980 0 1 {name=l151 lab=VDDA}
+T {start-up sense of pc, an eighth of MPKA} 730 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1980 0 0 {name=MCR W=3.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1950 0 1 {name=l152 lab=cc}
+C {devices/lab_pin.sym} 1180 1980 0 0 {name=l153 lab=gn}
+C {devices/lab_pin.sym} 1220 2010 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 1220 1980 0 1 {name=l155 lab=VSS}
+T {against a copy of MNCA, trips near 75 pct of the final current} 1330 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1980 0 0 {name=MCC W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1950 0 1 {name=l156 lab=VDDA}
+C {devices/lab_pin.sym} 1780 1980 0 0 {name=l157 lab=en}
+C {devices/lab_pin.sym} 1820 2010 0 1 {name=l158 lab=cc}
+C {devices/lab_pin.sym} 1820 1980 0 1 {name=l159 lab=VDDA}
+T {holds the kick off while en is low} 1930 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MCI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l160 lab=VDDA}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l161 lab=cc}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l162 lab=kc}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l163 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MCI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l164 lab=kc}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l165 lab=cc}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l167 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MCK W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l168 lab=pc}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l169 lab=kc}
+C {devices/lab_pin.sym} 1220 2230 0 1 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=l171 lab=VSS}
+T {pc kick} 1330 2160 0 0 0.2 0.2 {}
