@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 1420 3080 0 0 {name=l227 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1460 3110 0 1 {name=l228 sig_type=std_logic lab=ibn_pre}
 C {devices/lab_pin.sym} 1460 3080 0 1 {name=l229 sig_type=std_logic lab=VDDA}
 T {output switch} 1570 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 3080 0 0 {name=Mo_ibn_start W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 3080 0 0 {name=Mo_ibn_start W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -534,7 +534,7 @@ C {devices/lab_pin.sym} 2060 3050 0 1 {name=l230 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2020 3080 0 0 {name=l231 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2060 3110 0 1 {name=l232 sig_type=std_logic lab=so_ibn_start}
 C {devices/lab_pin.sym} 2060 3080 0 1 {name=l233 sig_type=std_logic lab=VDDA}
-T {ibn_start, 1 uA, reference of the pump start-up comparator} 2170 3040 0 0 0.2 0.2 {}
+T {ibn_start, 4 uA, reference of the pump start-up assist} 2170 3040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2640 3080 0 0 {name=Ms_ibn_start W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -231,163 +231,256 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MEA W=1 L=0.5 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l96 lab=VDDA}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l97 lab=en}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l98 lab=enb}
-C {devices/lab_pin.sym} 20 1320 0 1 {name=l99 lab=VDDA}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l300 lab=VDDA}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l301 lab=en}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l302 lab=enb}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l303 lab=VDDA}
 T {enable inverter} 130 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=MEB W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1290 0 1 {name=l100 lab=enb}
-C {devices/lab_pin.sym} 580 1320 0 0 {name=l101 lab=en}
-C {devices/lab_pin.sym} 620 1350 0 1 {name=l102 lab=VSS}
-C {devices/lab_pin.sym} 620 1320 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=MGS W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 1290 0 1 {name=l304 lab=enb}
+C {devices/lab_pin.sym} 580 1320 0 0 {name=l305 lab=en}
+C {devices/lab_pin.sym} 620 1350 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 620 1320 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=MSD W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1290 0 1 {name=l104 lab=ibs}
-C {devices/lab_pin.sym} 1180 1320 0 0 {name=l105 lab=gn}
-C {devices/lab_pin.sym} 1220 1350 0 1 {name=l106 lab=VSS}
-C {devices/lab_pin.sym} 1220 1320 0 1 {name=l107 lab=VSS}
-T {start-up sense of gn, 1.6 uA at the final gn against the 1.2 uA of ibs} 1330 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=MGC W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 1290 0 1 {name=l308 lab=ibs}
+C {devices/lab_pin.sym} 1180 1320 0 0 {name=l309 lab=ibs}
+C {devices/lab_pin.sym} 1220 1350 0 1 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 1220 1320 0 1 {name=l311 lab=VSS}
+T {start reference diode for 4 uA of ibs, L 4 so that its copies match} 1330 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=MSG W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 1290 0 1 {name=l108 lab=ibs}
-C {devices/lab_pin.sym} 1780 1320 0 0 {name=l109 lab=enb}
-C {devices/lab_pin.sym} 1820 1350 0 1 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 1820 1320 0 1 {name=l111 lab=VSS}
-T {holds the kick off while en is low} 1930 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MGI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 1290 0 1 {name=l312 lab=gp}
+C {devices/lab_pin.sym} 1780 1320 0 0 {name=l313 lab=ibs}
+C {devices/lab_pin.sym} 1820 1350 0 1 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 1820 1320 0 1 {name=l315 lab=VSS}
+T {2 uA for the gn comparison} 1930 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPD W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l112 lab=VDDA}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l113 lab=ibs}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l114 lab=kg}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l115 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=MGI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l316 lab=VDDA}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l317 lab=gp}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l318 lab=gp}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l319 lab=VDDA}
+T {turns the 2 uA into a source} 130 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1540 0 0 {name=MPS W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1510 0 1 {name=l116 lab=kg}
-C {devices/lab_pin.sym} 580 1540 0 0 {name=l117 lab=ibs}
-C {devices/lab_pin.sym} 620 1570 0 1 {name=l118 lab=VSS}
-C {devices/lab_pin.sym} 620 1540 0 1 {name=l119 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1540 0 0 {name=MGK W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 1510 0 1 {name=l320 lab=VDDA}
+C {devices/lab_pin.sym} 580 1540 0 0 {name=l321 lab=gp}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l322 lab=gs}
+C {devices/lab_pin.sym} 620 1540 0 1 {name=l323 lab=VDDA}
+T {2 uA reference against the gn sense} 730 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1540 0 0 {name=MGS W=4.6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1510 0 1 {name=l120 lab=VDDA}
-C {devices/lab_pin.sym} 1180 1540 0 0 {name=l121 lab=kg}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l122 lab=gn}
-C {devices/lab_pin.sym} 1220 1540 0 1 {name=l123 lab=VDDA}
-T {gn kick, about 50 uA} 1330 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1540 0 0 {name=MBS W=10 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 1510 0 1 {name=l324 lab=gs}
+C {devices/lab_pin.sym} 1180 1540 0 0 {name=l325 lab=gn}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l326 lab=VSS}
+C {devices/lab_pin.sym} 1220 1540 0 1 {name=l327 lab=VSS}
+T {gn sense, L as MNRA, about 2.3 uA at the final gn} 1330 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=MGD W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 1510 0 1 {name=l124 lab=VDDA}
-C {devices/lab_pin.sym} 1780 1540 0 0 {name=l125 lab=pb}
-C {devices/lab_pin.sym} 1820 1570 0 1 {name=l126 lab=cb}
-C {devices/lab_pin.sym} 1820 1540 0 1 {name=l127 lab=VDDA}
-T {start-up sense of pb, an eighth of MPRA} 1930 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MBR W=3.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 1510 0 1 {name=l328 lab=gs}
+C {devices/lab_pin.sym} 1780 1540 0 0 {name=l329 lab=gs}
+C {devices/lab_pin.sym} 1820 1570 0 1 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 1820 1540 0 1 {name=l331 lab=VSS}
+T {takes the shortfall of the sense} 1930 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MGO W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1730 0 1 {name=l128 lab=cb}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l129 lab=gn}
-C {devices/lab_pin.sym} 20 1790 0 1 {name=l130 lab=VSS}
-C {devices/lab_pin.sym} 20 1760 0 1 {name=l131 lab=VSS}
-T {against a copy of MNCA, trips near 75 pct of the final current} 130 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1760 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l332 lab=kg}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l333 lab=gs}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l334 lab=VSS}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l335 lab=VSS}
+T {gain 5} 130 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1760 0 0 {name=MKG W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1730 0 1 {name=l132 lab=VDDA}
-C {devices/lab_pin.sym} 580 1760 0 0 {name=l133 lab=en}
-C {devices/lab_pin.sym} 620 1790 0 1 {name=l134 lab=cb}
-C {devices/lab_pin.sym} 620 1760 0 1 {name=l135 lab=VDDA}
-T {holds the kick off while en is low} 730 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=MBI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 1730 0 1 {name=l336 lab=VDDA}
+C {devices/lab_pin.sym} 580 1760 0 0 {name=l337 lab=kg}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=l338 lab=kg}
+C {devices/lab_pin.sym} 620 1760 0 1 {name=l339 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=MGK W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1730 0 1 {name=l136 lab=VDDA}
-C {devices/lab_pin.sym} 1180 1760 0 0 {name=l137 lab=cb}
-C {devices/lab_pin.sym} 1220 1790 0 1 {name=l138 lab=kb}
-C {devices/lab_pin.sym} 1220 1760 0 1 {name=l139 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1760 0 0 {name=MBI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 1730 0 1 {name=l340 lab=VDDA}
+C {devices/lab_pin.sym} 1180 1760 0 0 {name=l341 lab=kg}
+C {devices/lab_pin.sym} 1220 1790 0 1 {name=l342 lab=gn}
+C {devices/lab_pin.sym} 1220 1760 0 1 {name=l343 lab=VDDA}
+T {gn kick, gain 4, at most about 40 uA} 1330 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1760 0 0 {name=MGB W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 1730 0 1 {name=l140 lab=kb}
-C {devices/lab_pin.sym} 1780 1760 0 0 {name=l141 lab=cb}
-C {devices/lab_pin.sym} 1820 1790 0 1 {name=l142 lab=VSS}
-C {devices/lab_pin.sym} 1820 1760 0 1 {name=l143 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MBK W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 1730 0 1 {name=l344 lab=VDDA}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l345 lab=gp}
+C {devices/lab_pin.sym} 1820 1790 0 1 {name=l346 lab=kg}
+C {devices/lab_pin.sym} 1820 1760 0 1 {name=l347 lab=VDDA}
+T {1 uA holds the kick off below a shortfall of 0.2 uA} 1930 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MGC W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l144 lab=pb}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l145 lab=kb}
-C {devices/lab_pin.sym} 20 2010 0 1 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 20 1980 0 1 {name=l147 lab=VSS}
-T {pb kick} 130 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1980 0 0 {name=MCS W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l348 lab=VDDA}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l349 lab=en}
+C {devices/lab_pin.sym} 20 2010 0 1 {name=l350 lab=kg}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l351 lab=VDDA}
+T {holds the kick off while en is low} 130 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1980 0 0 {name=MSB W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1950 0 1 {name=l148 lab=VDDA}
-C {devices/lab_pin.sym} 580 1980 0 0 {name=l149 lab=pc}
-C {devices/lab_pin.sym} 620 2010 0 1 {name=l150 lab=cc}
-C {devices/lab_pin.sym} 620 1980 0 1 {name=l151 lab=VDDA}
-T {start-up sense of pc, an eighth of MPKA} 730 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1980 0 0 {name=MCR W=3.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 1950 0 1 {name=l352 lab=bs}
+C {devices/lab_pin.sym} 580 1980 0 0 {name=l353 lab=ibs}
+C {devices/lab_pin.sym} 620 2010 0 1 {name=l354 lab=VSS}
+C {devices/lab_pin.sym} 620 1980 0 1 {name=l355 lab=VSS}
+T {2 uA reference against the pb sense} 730 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1980 0 0 {name=MBS W=3.1 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1950 0 1 {name=l152 lab=cc}
-C {devices/lab_pin.sym} 1180 1980 0 0 {name=l153 lab=gn}
-C {devices/lab_pin.sym} 1220 2010 0 1 {name=l154 lab=VSS}
-C {devices/lab_pin.sym} 1220 1980 0 1 {name=l155 lab=VSS}
-T {against a copy of MNCA, trips near 75 pct of the final current} 1330 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1980 0 0 {name=MCC W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 1950 0 1 {name=l356 lab=VDDA}
+C {devices/lab_pin.sym} 1180 1980 0 0 {name=l357 lab=pb}
+C {devices/lab_pin.sym} 1220 2010 0 1 {name=l358 lab=bs}
+C {devices/lab_pin.sym} 1220 1980 0 1 {name=l359 lab=VDDA}
+T {pb sense, 2 uA at the final pb, L 3 so that its gate charge stays small} 1330 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1980 0 0 {name=MBD W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 1950 0 1 {name=l156 lab=VDDA}
-C {devices/lab_pin.sym} 1780 1980 0 0 {name=l157 lab=en}
-C {devices/lab_pin.sym} 1820 2010 0 1 {name=l158 lab=cc}
-C {devices/lab_pin.sym} 1820 1980 0 1 {name=l159 lab=VDDA}
-T {holds the kick off while en is low} 1930 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MCI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 1950 0 1 {name=l360 lab=VDDA}
+C {devices/lab_pin.sym} 1780 1980 0 0 {name=l361 lab=bs}
+C {devices/lab_pin.sym} 1820 2010 0 1 {name=l362 lab=bs}
+C {devices/lab_pin.sym} 1820 1980 0 1 {name=l363 lab=VDDA}
+T {takes the shortfall of the sense} 1930 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MBO W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l160 lab=VDDA}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l161 lab=cc}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=l162 lab=kc}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l163 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MCI2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l364 lab=VDDA}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l365 lab=bs}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l366 lab=kb}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l367 lab=VDDA}
+T {gain 5} 130 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MKB W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 2170 0 1 {name=l164 lab=kc}
-C {devices/lab_pin.sym} 580 2200 0 0 {name=l165 lab=cc}
-C {devices/lab_pin.sym} 620 2230 0 1 {name=l166 lab=VSS}
-C {devices/lab_pin.sym} 620 2200 0 1 {name=l167 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MCK W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l368 lab=kb}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l369 lab=kb}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l370 lab=VSS}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l371 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MBK W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 2170 0 1 {name=l168 lab=pc}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l169 lab=kc}
-C {devices/lab_pin.sym} 1220 2230 0 1 {name=l170 lab=VSS}
-C {devices/lab_pin.sym} 1220 2200 0 1 {name=l171 lab=VSS}
-T {pc kick} 1330 2160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l372 lab=pb}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l373 lab=kb}
+C {devices/lab_pin.sym} 1220 2230 0 1 {name=l374 lab=VSS}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=l375 lab=VSS}
+T {pb kick, gain 8, at most about 80 uA} 1330 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=MBB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2170 0 1 {name=l376 lab=kb}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l377 lab=ibs}
+C {devices/lab_pin.sym} 1820 2230 0 1 {name=l378 lab=VSS}
+C {devices/lab_pin.sym} 1820 2200 0 1 {name=l379 lab=VSS}
+T {1 uA holds the kick off below a shortfall of 0.2 uA} 1930 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2390 0 1 {name=l380 lab=kb}
+C {devices/lab_pin.sym} -20 2420 0 0 {name=l381 lab=enb}
+C {devices/lab_pin.sym} 20 2450 0 1 {name=l382 lab=VSS}
+C {devices/lab_pin.sym} 20 2420 0 1 {name=l383 lab=VSS}
+T {holds the kick off while en is low} 130 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2420 0 0 {name=MSC W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2390 0 1 {name=l384 lab=cs}
+C {devices/lab_pin.sym} 580 2420 0 0 {name=l385 lab=ibs}
+C {devices/lab_pin.sym} 620 2450 0 1 {name=l386 lab=VSS}
+C {devices/lab_pin.sym} 620 2420 0 1 {name=l387 lab=VSS}
+T {2 uA reference against the pc sense} 730 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2420 0 0 {name=MCS W=1.12 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2390 0 1 {name=l388 lab=VDDA}
+C {devices/lab_pin.sym} 1180 2420 0 0 {name=l389 lab=pc}
+C {devices/lab_pin.sym} 1220 2450 0 1 {name=l390 lab=cs}
+C {devices/lab_pin.sym} 1220 2420 0 1 {name=l391 lab=VDDA}
+T {pc sense, 2 uA at the final pc at slow_cold, up to 2.4 uA elsewhere} 1330 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2420 0 0 {name=MCD W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2390 0 1 {name=l392 lab=VDDA}
+C {devices/lab_pin.sym} 1780 2420 0 0 {name=l393 lab=cs}
+C {devices/lab_pin.sym} 1820 2450 0 1 {name=l394 lab=cs}
+C {devices/lab_pin.sym} 1820 2420 0 1 {name=l395 lab=VDDA}
+T {takes the shortfall of the sense} 1930 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MCO W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l396 lab=VDDA}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l397 lab=cs}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l398 lab=kc}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l399 lab=VDDA}
+T {gain 5} 130 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2640 0 0 {name=MKC W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2610 0 1 {name=l400 lab=kc}
+C {devices/lab_pin.sym} 580 2640 0 0 {name=l401 lab=kc}
+C {devices/lab_pin.sym} 620 2670 0 1 {name=l402 lab=VSS}
+C {devices/lab_pin.sym} 620 2640 0 1 {name=l403 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2640 0 0 {name=MCK W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2610 0 1 {name=l404 lab=pc}
+C {devices/lab_pin.sym} 1180 2640 0 0 {name=l405 lab=kc}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} 1220 2640 0 1 {name=l407 lab=VSS}
+T {pc kick, gain 4, at most about 40 uA} 1330 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=MCB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2610 0 1 {name=l408 lab=kc}
+C {devices/lab_pin.sym} 1780 2640 0 0 {name=l409 lab=ibs}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 1820 2640 0 1 {name=l411 lab=VSS}
+T {1 uA holds the kick off below a shortfall of 0.2 uA} 1930 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MCC W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l412 lab=kc}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l413 lab=enb}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l414 lab=VSS}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=l415 lab=VSS}
+T {holds the kick off while en is low} 130 2820 0 0 0.2 0.2 {}
