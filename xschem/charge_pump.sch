@@ -11,10 +11,12 @@ C {devices/ipin.sym} -300 90 0 0 {name=p4 lab=dnb}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=vcp}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=vrep}
 C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=preset}
-C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=vref}
-C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=ibn}
-C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VDDA}
-C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=VSS}
+C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=vpre}
+C {devices/ipin.sym} -300 240 0 0 {name=p12 lab=en}
+C {devices/iopin.sym} -300 270 0 0 {name=p9 lab=ibn}
+C {devices/iopin.sym} -300 300 0 0 {name=p13 lab=ibs}
+C {devices/iopin.sym} -300 330 0 0 {name=p10 lab=VDDA}
+C {devices/iopin.sym} -300 360 0 0 {name=p11 lab=VSS}
 T {steered wide-swing cascode charge pump with replica node} -300 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RN W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=ibn}
@@ -197,14 +199,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l80 lab=vcp}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=preset}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 lab=vref}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 lab=vpre}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l83 lab=VSS}
 T {precharge, nfet half} 130 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPP W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l84 lab=vref}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l84 lab=vpre}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l85 lab=presetb}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l86 lab=vcp}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l87 lab=VDDA}
@@ -225,3 +227,260 @@ C {devices/lab_pin.sym} 1820 1070 0 1 {name=l92 lab=VDDA}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l93 lab=preset}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l94 lab=presetb}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l95 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MEA W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l300 lab=VDDA}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l301 lab=en}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l302 lab=enb}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l303 lab=VDDA}
+T {enable inverter} 130 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=MEB W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1290 0 1 {name=l304 lab=enb}
+C {devices/lab_pin.sym} 580 1320 0 0 {name=l305 lab=en}
+C {devices/lab_pin.sym} 620 1350 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 620 1320 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=MSD W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1290 0 1 {name=l308 lab=ibs}
+C {devices/lab_pin.sym} 1180 1320 0 0 {name=l309 lab=ibs}
+C {devices/lab_pin.sym} 1220 1350 0 1 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 1220 1320 0 1 {name=l311 lab=VSS}
+T {start reference diode for 4 uA of ibs, L 4 so that its copies match} 1330 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=MSG W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1290 0 1 {name=l312 lab=gp}
+C {devices/lab_pin.sym} 1780 1320 0 0 {name=l313 lab=ibs}
+C {devices/lab_pin.sym} 1820 1350 0 1 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 1820 1320 0 1 {name=l315 lab=VSS}
+T {2 uA for the gn comparison} 1930 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPD W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l316 lab=VDDA}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l317 lab=gp}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l318 lab=gp}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l319 lab=VDDA}
+T {turns the 2 uA into a source} 130 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1540 0 0 {name=MPS W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1510 0 1 {name=l320 lab=VDDA}
+C {devices/lab_pin.sym} 580 1540 0 0 {name=l321 lab=gp}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l322 lab=gs}
+C {devices/lab_pin.sym} 620 1540 0 1 {name=l323 lab=VDDA}
+T {2 uA reference against the gn sense} 730 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1540 0 0 {name=MGS W=4.6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1510 0 1 {name=l324 lab=gs}
+C {devices/lab_pin.sym} 1180 1540 0 0 {name=l325 lab=gn}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l326 lab=VSS}
+C {devices/lab_pin.sym} 1220 1540 0 1 {name=l327 lab=VSS}
+T {gn sense, L as MNRA, about 2.3 uA at the final gn} 1330 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=MGD W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1510 0 1 {name=l328 lab=gs}
+C {devices/lab_pin.sym} 1780 1540 0 0 {name=l329 lab=gs}
+C {devices/lab_pin.sym} 1820 1570 0 1 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 1820 1540 0 1 {name=l331 lab=VSS}
+T {takes the shortfall of the sense} 1930 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MGO W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l332 lab=kg}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l333 lab=gs}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l334 lab=VSS}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l335 lab=VSS}
+T {gain 5} 130 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1760 0 0 {name=MKG W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1730 0 1 {name=l336 lab=VDDA}
+C {devices/lab_pin.sym} 580 1760 0 0 {name=l337 lab=kg}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=l338 lab=kg}
+C {devices/lab_pin.sym} 620 1760 0 1 {name=l339 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=MGK W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1730 0 1 {name=l340 lab=VDDA}
+C {devices/lab_pin.sym} 1180 1760 0 0 {name=l341 lab=kg}
+C {devices/lab_pin.sym} 1220 1790 0 1 {name=l342 lab=gn}
+C {devices/lab_pin.sym} 1220 1760 0 1 {name=l343 lab=VDDA}
+T {gn kick, gain 4, at most about 40 uA} 1330 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1760 0 0 {name=MGB W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1730 0 1 {name=l344 lab=VDDA}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l345 lab=gp}
+C {devices/lab_pin.sym} 1820 1790 0 1 {name=l346 lab=kg}
+C {devices/lab_pin.sym} 1820 1760 0 1 {name=l347 lab=VDDA}
+T {1 uA holds the kick off below a shortfall of 0.2 uA} 1930 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MGC W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l348 lab=VDDA}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l349 lab=en}
+C {devices/lab_pin.sym} 20 2010 0 1 {name=l350 lab=kg}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l351 lab=VDDA}
+T {holds the kick off while en is low} 130 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1980 0 0 {name=MSB W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1950 0 1 {name=l352 lab=bs}
+C {devices/lab_pin.sym} 580 1980 0 0 {name=l353 lab=ibs}
+C {devices/lab_pin.sym} 620 2010 0 1 {name=l354 lab=VSS}
+C {devices/lab_pin.sym} 620 1980 0 1 {name=l355 lab=VSS}
+T {2 uA reference against the pb sense} 730 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1980 0 0 {name=MBS W=3.1 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1950 0 1 {name=l356 lab=VDDA}
+C {devices/lab_pin.sym} 1180 1980 0 0 {name=l357 lab=pb}
+C {devices/lab_pin.sym} 1220 2010 0 1 {name=l358 lab=bs}
+C {devices/lab_pin.sym} 1220 1980 0 1 {name=l359 lab=VDDA}
+T {pb sense, 2 uA at the final pb, L 3 so that its gate charge stays small} 1330 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1980 0 0 {name=MBD W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1950 0 1 {name=l360 lab=VDDA}
+C {devices/lab_pin.sym} 1780 1980 0 0 {name=l361 lab=bs}
+C {devices/lab_pin.sym} 1820 2010 0 1 {name=l362 lab=bs}
+C {devices/lab_pin.sym} 1820 1980 0 1 {name=l363 lab=VDDA}
+T {takes the shortfall of the sense} 1930 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MBO W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l364 lab=VDDA}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l365 lab=bs}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l366 lab=kb}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l367 lab=VDDA}
+T {gain 5} 130 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MKB W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l368 lab=kb}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l369 lab=kb}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l370 lab=VSS}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l371 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MBK W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l372 lab=pb}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l373 lab=kb}
+C {devices/lab_pin.sym} 1220 2230 0 1 {name=l374 lab=VSS}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=l375 lab=VSS}
+T {pb kick, gain 8, at most about 80 uA} 1330 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=MBB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2170 0 1 {name=l376 lab=kb}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l377 lab=ibs}
+C {devices/lab_pin.sym} 1820 2230 0 1 {name=l378 lab=VSS}
+C {devices/lab_pin.sym} 1820 2200 0 1 {name=l379 lab=VSS}
+T {1 uA holds the kick off below a shortfall of 0.2 uA} 1930 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2390 0 1 {name=l380 lab=kb}
+C {devices/lab_pin.sym} -20 2420 0 0 {name=l381 lab=enb}
+C {devices/lab_pin.sym} 20 2450 0 1 {name=l382 lab=VSS}
+C {devices/lab_pin.sym} 20 2420 0 1 {name=l383 lab=VSS}
+T {holds the kick off while en is low} 130 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2420 0 0 {name=MSC W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2390 0 1 {name=l384 lab=cs}
+C {devices/lab_pin.sym} 580 2420 0 0 {name=l385 lab=ibs}
+C {devices/lab_pin.sym} 620 2450 0 1 {name=l386 lab=VSS}
+C {devices/lab_pin.sym} 620 2420 0 1 {name=l387 lab=VSS}
+T {2 uA reference against the pc sense} 730 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2420 0 0 {name=MCS W=1.12 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2390 0 1 {name=l388 lab=VDDA}
+C {devices/lab_pin.sym} 1180 2420 0 0 {name=l389 lab=pc}
+C {devices/lab_pin.sym} 1220 2450 0 1 {name=l390 lab=cs}
+C {devices/lab_pin.sym} 1220 2420 0 1 {name=l391 lab=VDDA}
+T {pc sense, 2 uA at the final pc at slow_cold, up to 2.4 uA elsewhere} 1330 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2420 0 0 {name=MCD W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2390 0 1 {name=l392 lab=VDDA}
+C {devices/lab_pin.sym} 1780 2420 0 0 {name=l393 lab=cs}
+C {devices/lab_pin.sym} 1820 2450 0 1 {name=l394 lab=cs}
+C {devices/lab_pin.sym} 1820 2420 0 1 {name=l395 lab=VDDA}
+T {takes the shortfall of the sense} 1930 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MCO W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l396 lab=VDDA}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l397 lab=cs}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l398 lab=kc}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l399 lab=VDDA}
+T {gain 5} 130 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2640 0 0 {name=MKC W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2610 0 1 {name=l400 lab=kc}
+C {devices/lab_pin.sym} 580 2640 0 0 {name=l401 lab=kc}
+C {devices/lab_pin.sym} 620 2670 0 1 {name=l402 lab=VSS}
+C {devices/lab_pin.sym} 620 2640 0 1 {name=l403 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2640 0 0 {name=MCK W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2610 0 1 {name=l404 lab=pc}
+C {devices/lab_pin.sym} 1180 2640 0 0 {name=l405 lab=kc}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} 1220 2640 0 1 {name=l407 lab=VSS}
+T {pc kick, gain 4, at most about 40 uA} 1330 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=MCB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2610 0 1 {name=l408 lab=kc}
+C {devices/lab_pin.sym} 1780 2640 0 0 {name=l409 lab=ibs}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 1820 2640 0 1 {name=l411 lab=VSS}
+T {1 uA holds the kick off below a shortfall of 0.2 uA} 1930 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MCC W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l412 lab=kc}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l413 lab=enb}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l414 lab=VSS}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=l415 lab=VSS}
+T {holds the kick off while en is low} 130 2820 0 0 0.2 0.2 {}
