@@ -20,9 +20,9 @@ Xbuf_pump 0 0 0 VDDD VDDD pump sky130_fd_sc_hd__buf_2
 Xbuf_preset 0 0 0 VDDD VDDD preset sky130_fd_sc_hd__buf_4
 
 Xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq ibp_limqb
-+ ibp_limd VDDA 0 bias
++ ibp_limd ibn_pre ibn_start VDDA 0 bias
 Xdetector BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb ibp_limd
-+ ibn_pump ibn_rep VDDA 0 phase_detector
++ ibn_pump ibn_rep ibn_pre ibn_start VDDA 0 phase_detector
 Xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA 0 loop_core
 Xlevel vcp en cf_low VDDA 0 level_detect
 

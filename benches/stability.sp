@@ -51,8 +51,16 @@ Cwire_vcq vcq 0 40f
 Cwire_vref vref 0 80f
 Xdli1 0 vci 0 delay_line
 Xdli2 0 vci 0 delay_line
+Xdli3 0 vci 0 delay_line
+Xdli4 0 vci 0 delay_line
+Xdli5 0 vci 0 delay_line
+Xdli6 0 vci 0 delay_line
 Xdlq1 0 vcq 0 delay_line
 Xdlq2 0 vcq 0 delay_line
+Xdlq3 0 vcq 0 delay_line
+Xdlq4 0 vcq 0 delay_line
+Xdlq5 0 vcq 0 delay_line
+Xdlq6 0 vcq 0 delay_line
 Catest atest 0 10p
 
 * loop breaks

@@ -35,8 +35,16 @@ Xlevel vcp en cf_low VDDA 0 level_detect
 * delay-line gates on the held nodes, with the LO stopped low; tester load on ATEST
 Xdli1 0 vci 0 delay_line
 Xdli2 0 vci 0 delay_line
+Xdli3 0 vci 0 delay_line
+Xdli4 0 vci 0 delay_line
+Xdli5 0 vci 0 delay_line
+Xdli6 0 vci 0 delay_line
 Xdlq1 0 vcq 0 delay_line
 Xdlq2 0 vcq 0 delay_line
+Xdlq3 0 vcq 0 delay_line
+Xdlq4 0 vcq 0 delay_line
+Xdlq5 0 vcq 0 delay_line
+Xdlq6 0 vcq 0 delay_line
 Catest atest 0 10p
 
 * C_F and the held nodes start at a trim. The amplifier outputs drift for about a
