@@ -12,7 +12,7 @@ C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=ibp}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=VDDA}
 C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=VSS}
 T {PMOS-input limiter, out high while inp > inn} -300 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB W=15 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB W=21 L=2.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ibp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {reference diode, the bias sinks 10 uA} 130 -40 0 0 0.2 0.2 {}
+T {reference diode, the bias sinks 10 uA, 44 um2 because the tail match sets the delay match} 130 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MOFF W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=ibp}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDDA}
 T {bias gate to VDDA while disabled} 730 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT W=15 L=1.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT W=105 L=2.1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
