@@ -9,3 +9,6 @@ A short-channel PMOS load on the second stage, mirrored from the long reference 
 ## Retiming flop power-up
 The first retiming flop had no reset, so it could power up with pump asserted. Its later
 replacement clears while pump is low; see the note on the retiming flop.
+
+## Overlap suppression and the switch drives
+Because a limiter rises faster than it falls, Qn rises before Qp falls and UP and DN overlap at the gates at tt and slow_cold. The first overlap gate added a stage to both edges there and left a runt on db, and the pass-gate and inverter drives reached the UP and DN vcp switches the other way round. Together they put the lock point at -0.27 degree at tt. The kill now comes from pass-gate copies of the NAND3 outputs and DN is made active high before its splitter. This brings the lock point within 0.03 degree at every corner, as the note on the detector lock point offset shows.
