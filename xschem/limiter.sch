@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=ibp}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDDA}
-T {tail 50 uA, W/L 10 for headroom, 22 um2 so the delay tracks the reference} 1330 -40 0 0 0.2 0.2 {}
+T {tail 50 uA, W/L 50 for headroom, 220 um2 so the delay tracks the reference} 1330 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MI1 W=120 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
