@@ -12,98 +12,99 @@ a 2.4 GHz Direct Conversion Receiver" (sections 3.3 to 3.5), with a glitch-suppr
 pump whose idle current is steered to a replica node held at the loop voltage.
 
 ```
- LOIP/LOIN/LOQP/LOQN ──> lo_driver ──┬── ──> mixer gates            (lo_path)
-                                     dl ── delay_line (vci or vcq), test_load on Q (test_en)
+ LOIP/LOIN/LOQP/LOQN ──> lo_driver (taps dl, dlb) ──> mixer gates      (lo_path)
+                           delay_line x3 per phase (vci or vcq), test_load on Q (test_en)
  RFP/RFN ──> mixer I, mixer Q ──> BBIP/BBIN, BBQP/BBQN ──> next stage
                     │
    limiter x3 + limiter_dummy ──> detector_gates ──> up, dn        (phase_detector)
    charge_pump + replica buffer_amp ──> vcp on C_F (6 pF)
+   precharge buffer_amp (vref) ──> vpre, switched onto C_F in WARMUP
    buffer_amp vq = vcp, inverting_amp vi = 2 vref - vq             (loop_core)
-   lowpass x2 ──> hold_pair (bootstrapped track switches) ──> vci, vcq
+   lowpass x2 (three sections) ──> hold_pair (bootstrapped track switches) ──> vci, vcq
    readout_amp ──> ATEST        bias (currents, vref)      level_detect (C_F below window)
    sequencer (SystemVerilog, d_cosim in ngspice) ──> en, preset, pump, track, test_en, DONE
 ```
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), simulated by `signoff run`
-in CI (the run of 2026-12-21 in this repository) unless the row says otherwise. The limits are
-the specification's. Open items, with their reasons, are in `signoff/pending`.
+The figures below come from the schematic (no layout is drawn yet), from `signoff sim` runs of
+one bench at one corner made on 2026-12-22 while the design was closed, unless the row says
+otherwise. The CI run of the same commit repeats them at every corner. The limits are the
+specification's, and open items with their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | not measured | not measured | withheld | loop bench, schematic (see below) |
+| Residual phase error, loop started near lock (deg) | +-1.0 | see below | withheld | see below | loop bench |
 | Residual, typical, extracted core (deg) | +-0.5 | not built | | | needs the layout |
-| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.39 / +1.06 | | detector bench, schematic |
-| Correctable initial error, TEST low and high (deg) | >= 8 | 40.2 | 45.4 | 31.5 | range bench, schematic |
-| Lock to within 1 deg from about 8 deg (us) | <= 5 | not locked | | | acquire bench, whole macro and sequencer, schematic (see below) |
+| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.143 / +1.320 | | detector bench |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 36.8 | | | range bench |
+| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 1.97, see below | | | acquire bench, whole macro and sequencer |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
-| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.003 | -0.004 | -0.008 | hold bench, schematic |
-| Loop-block current in CAL (mA) | <= 2.0 | not measured | | | loop bench, schematic (see below) |
-| Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | 62.6 | 57.4 | stability bench, schematic |
-| Settling after en (us) | <= 0.5 | 1.25 | 1.44 | 1.17 | startup bench, schematic (missed, see below) |
-| Power-down current at 70 C (nA), stretch | <= 20 | 85.8 | 6.7 | 1049 | standby bench, schematic (stretch row missed) |
+| Hold drift over 100 us at 85 C (deg) | +-0.3 | | | 0.008 | hold bench |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.606 | 0.595 | | loop bench, VDDA in CAL |
+| Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | | | stability bench |
+| Settling after en (us) | <= 0.5 | 0.554 | 0.496 | 0.710 | startup bench (missed) |
+| Power-down current at 70 C (nA), stretch | <= 20 | | | 1049 | standby bench (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 
-The recorded CI run used a closed loop of 2.96 us, which did not finish within the loop
-bench's 110 minutes at any corner, so it gave no residual and no supply current. Its sequencer
-was also not loaded in that bench (see the note on the loop bench's d_cosim path). The
-committed bench runs 2.36 us at most, with the sequencer. In the same run the acquire bench (8 degrees of LO error, 11.1
-degrees at baseband) moved the error from +11.1 to -5.4 degrees and back to -4.6 degrees at
-2.43 us, so it did not lock in the run; the cause is in the note on the first-calibration
-overshoot. A 1.06 us run of the committed closed-loop deck at tt outside CI drew 0.59 mA from VDDA in
-CAL. The sum of the loop-block currents in CAL is about 0.6 mA (bias 115 uA,
-limiters and dummy 270 uA, two buffers 120 uA, inverting amplifier 70 uA, pump 40 uA, gates and
-level detector 10 uA, from the cells' own runs at tt, not from a CI bench).
+The acquire run from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees of LO
+error, 11.1 degrees at baseband) entered the 1 degree band 1.97 us after the start of CAL and
+stayed in it, falling, to the end of its 2.9 us run (0.73, 0.45 and 0.27 degree in the last
+three cycles). The lock-time script asks for five cycles inside the band, so that run gave no
+figure, and the committed deck runs 3.3 us. The loop bench at slow_cold, started 0.35 degree
+from the predicted lock point, ended at -0.01 degree, but the pump's start-up tail moved the
+lock point by +0.5 degree in the first 0.5 us of CAL, so its tail is no single decay and the
+bench withholds the residual. The tt figure of the loop-block current comes from a loop run
+made before the pump's start-up assist was added, in which the same start-up swung the phase
+to -12 degrees. At each lock point the loop bench's block runs give the LO at the mixer gates
+49.7 to 50.0 % high time and an I/Q gain imbalance under 0.02 dB (the note on the LO duty
+cycle has the sweep).
 
-The start-up row is missed because the charge pump's long-channel sources settle in about
-1.2 us after en, while the bias currents and amplifiers settle in 0.35 us. The power-down
-current at fast_hot is the leakage of the loop blocks at 70 C in the fast process; it is a
-stretch row and gates nothing.
-
+The start-up row is missed because the pump's PMOS reference gate and cascode bias still
+settle on their reference diodes' tails after the start-up kicks stop. The power-down current
+at fast_hot is the leakage of the loop blocks at 70 C in the fast process; it is a stretch row
+and gates nothing.
 
 ## Set-up
 
 The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the sign-off
 command `signoff` must be installed; `.ci/run` installs the rest. Then:
 
-    make typ     # acquisition and closed loop at the typical corner, results in runs/typ
-    make test    # pytest of the measurement scripts, then signoff run on every configuration
+    make typ     # acquire and loop at the typical corner, results in runs/typ (about 1.5 hours)
+    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1.5 hours on 8 cores)
 
-`signoff` is the project's sign-off tool and is required. Only its last line `SIGNOFF PASS`
-is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the list of open items
-in `signoff/pending`, which CI prints. While designing, `make sim BENCH=detector CORNER=tt`
-runs one bench at one corner.
+Both install the Python packages of requirements.txt first. `signoff` is the project's
+sign-off tool and is required. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN`
+means that everything that failed is on the list of open items in `signoff/pending`, which CI
+prints. While designing, `make sim BENCH=detector CORNER=tt` runs one bench at one corner.
 
-## Run times
+## Numerics and run times
 
-The whole macro is about 400 MOSFETs of the kit plus 28 in the standard-cell output buffers.
-The plan budgeted 9 to 10 CPU minutes per simulated microsecond for 220 MOSFETs. We measured
-about 40 CPU minutes per simulated microsecond for the whole macro with its sequencer at first, and 18.5 after the changes below:
+Every deck that carries the LO path includes benches/numerics.sp (reltol 2e-3, trtol 3,
+xtrtol 3), and no deck sets device bypass. The LO-path block runs take a 2.5 ps maximum step,
+which reads within 0.02 degree of a run at reltol 1e-4 and trtol 1 at every corner; the
+numerics bench repeats that check in CI. The whole-macro decks keep a 50 ps step because the
+converged one costs three times the CPU; the note on numerics has the table and what that
+step costs in accuracy.
 
-- the loop and range benches take the loop-node voltages from a short DC-like run of the loop
-  core with vcp forced (about 40 s) and the baseband phase from a run of the LO path alone
-  (about 25 s), instead of a transient of the whole control path (about 7 CPU minutes per
-  point);
-- the bridges of the sequencer read its input pins directly, and the output buffers are
-  sky130_fd_sc_hd__buf_1 and buf_2 instead of buf_2 and buf_4;
-- the two whole-macro decks use the KLU solver and device bypass (22 % faster on a 40 ns probe
-  of the macro), and the LO starts 0.2 us into the run, during WARMUP;
-- acquire and loop are allowed 110 minutes each instead of 45 and 20.
+The whole macro runs at about 20 to 27 CPU minutes per simulated microsecond with the LO
+running (plan: 9 to 10), measured on a loaded 8-core machine; the note on the simulation rate
+has the probe.
 
-| Bench | What runs | Wall time in the recorded CI run |
+| Bench | What runs | CPU time a run, in-session |
 |---|---|---|
-| loop | detector, 3 loop-core and 3 LO-path block runs, then the whole macro | timed out at 110 minutes with 2.96 us |
-| acquire | whole macro and sequencer, 2.5 us (now 2.3 us) | 101 minutes |
-| range | detector, pump sweep, 5 loop-core and 5 LO-path runs | about 8 minutes a corner |
-| hold | 6 LO-path runs and a 104 us hold run | about 4 minutes a corner |
+| acquire | whole macro and sequencer, 3.3 us | about 90 minutes (2.9 us took 77) |
+| loop | detector, nine loop-core and LO-path block runs, the control path's step response, then the whole macro for 2.2 to 2.8 us | 60 to 90 minutes |
+| range | detector, pump sweep, five loop-core and ten LO-path runs | about 20 minutes |
+| hold | six LO-path runs and a 104 us hold run | about 6 minutes |
+| numerics | three runs of the LO path | about 3 minutes |
 | detector | 30 mismatch samples at slow_cold | about 35 s a sample |
-| standby, startup, stability | short decks | under 1 minute each |
+| standby, startup, stability | short decks | under 2 minutes each |
 | sequencer | Icarus testbench | seconds |
 
-The recorded CI run (.ci/run on a clean clone, 2026-12-21) took about 115 minutes, most of it
-the loop bench's time-out. The committed benches are sized to finish the loop within about
-90 minutes. The rate and what we changed are in the note on the simulation rate.
+The whole CI runs the acquire bench and the three loop runs in parallel, so on 8 cores it
+takes about as long as the slowest of them. It does not fit CI's 120 minutes on a 2-core
+machine.
 
 ## Files
 

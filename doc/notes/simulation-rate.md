@@ -1,18 +1,20 @@
 # Whole-macro simulation rate
 
 The plan budgeted 9 to 10 CPU minutes per simulated microsecond for about 220 MOSFETs. The
-macro has about 400 kit MOSFETs and 28 more in the sequencer's output buffers. A 40 ns probe of
-the control path without the sequencer ran at 14.6 CPU minutes per microsecond, with an average
-step of 6.5 ps and about 5 us of model evaluation per device per iteration. Any XSPICE element
-in the deck (the bridges and d_cosim of the sequencer, or even plain XSPICE buffers) doubled the
-number of accepted time points, and the whole macro then needed more than 37 CPU minutes per
-microsecond in the acquire run of 2026-12-21 (2.5 us took about 100 CPU minutes).
+macro now has about 480 kit MOSFETs plus 28 in the sequencer's output buffers, and the LO
+path dominates the cost: every LO edge forces short steps on all of them.
 
-We dropped the sequencer's input buffers, shrank its output buffers, added the KLU solver,
-device bypass, reltol of 2e-3 and trtol of 10 to the two whole-macro decks (together about a
-third faster on the probe), start the LO 0.2 us into the run, shortened acquire to 2.3 us, and run the closed loop for at most 14 CAL cycles from
-0.35 degree off lock. The block runs of the loop and range benches use a short run of the loop
-core with vcp forced and a run of the LO path alone instead of a whole control-path transient.
+The first landing ran its two whole-macro decks with device bypass, reltol 2e-3 and trtol 10,
+which any XSPICE element quietly reduces to trtol 1. Bypass corrupted the charge on the hold
+nodes (design review, item 33) and is gone. The decks now include benches/numerics.sp
+(reltol 2e-3, trtol 3, xtrtol 3) and keep a 50 ps maximum step.
 
-With those settings a 1.06 us run of the whole macro with its sequencer, in CAL from 0.66 us
-on, took 19.6 CPU minutes at tt (18.5 CPU minutes per microsecond).
+A 0.4 us probe of the acquire deck at tt, with the LO running from 0.2 us, took 253 CPU
+seconds at a 50 ps maximum step, 471 at 5 ps and 794 at 2.5 ps, on a loaded machine. The
+LO-running part therefore costs about 19 CPU minutes per simulated microsecond at 50 ps, and
+the converged 2.5 ps step (see the note on numerics) would cost about 64. A 2.36 us closed
+loop at tt took about 50 CPU minutes, and the 2.9 us acquire run about 60.
+
+These runs set the CI time. On 8 cores the acquire run and the three loop runs go in
+parallel and take about an hour each with their block runs. On 2 cores they cannot finish
+within CI's 120 minutes, which stays an open risk for a smaller machine.
