@@ -1,15 +1,27 @@
 # First calibration overshoots
 
 The acquire run starts from a first power-up: C_F, the lowpass and the hold capacitors are all
-at 0 V. The level detector flags C_F and WARMUP precharges it to vref, but the hold capacitors
-stay empty until track closes at the start of CAL. For the next three to four baseband cycles
-the delay lines still see gates near 0 V, so the baseband error stays at its full value
-(+11.1 degrees in the run of 2026-12-21, 8 degrees of LO error) while the pump integrates it.
-By the time the hold nodes reach the control window, vcp has moved about 5 degrees too far, and
-the error swung through zero to -5.4 degrees and was still -4.6 degrees at 2.43 us.
+at 0 V. The level detector flags C_F and WARMUP precharges it to vref, but in the first design
+the hold capacitors stayed empty until track closed at the start of CAL. For the next three to
+four baseband cycles the delay lines still saw gates near 0 V, so the baseband error stayed at
+its full value (+11.1 degrees, 8 degrees of LO error) while the pump integrated it. The error
+swung through zero to -5.4 degrees and was still -4.6 degrees at 2.43 us (run of 2026-12-21).
 
-The fix we plan is to close track during WARMUP whenever the sequencer precharges C_F, which is
-only on a first calibration, so that the hold capacitors charge to the loop voltages before
-CAL. A later calibration keeps track open in WARMUP, as the design review asks, because then the
-hold capacitors carry the previous trim. The change touches the sequencer and its testbench
-model, and has not been run yet.
+The sequencer now closes track together with the precharge, so the hold capacitors charge to
+the loop's voltages in WARMUP. A recalibration, which finds C_F in the window, keeps track open
+until CAL, so that the hold capacitors keep the previous trim while the amplifiers settle.
+
+Two runs of the acquire bench at tt on 2026-12-22 (schematic, `signoff sim
+signoff/pigment_lock.toml acquire --corner tt --samples 0`) show what else mattered:
+
+| Design | Phase at CAL start | Largest excursion in CAL | End of run |
+|---|---|---|---|
+| track with the precharge, pump without start-up assist, two-section lowpass | +9.0 | -4.5 at 1.5 us | -1.56 at 2.83 us, not locked |
+| the same with the pump's start-up assist, the follower precharge, the three-section lowpass and the two-tap LO driver | -4.7 | +9.7 at 1.3 us | +0.27 at 2.83 us, in the band from 2.63 us |
+
+In the second run the I and Q lines charge at different rates in WARMUP (vi starts near the
+rail and falls while vq rises), so the phase swings through the precharge and lands at -4.7
+degrees when CAL begins; the loop then pulls it in at about 0.7 degree a cycle. The lock time,
+1.97 us from the start of CAL, is well inside the 5 us limit, but the 2.9 us run ended only
+three cycles after the band was reached, fewer than the five the lock-time script asks for.
+The deck now runs 3.3 us.

@@ -3,7 +3,7 @@
 The baseband phase of the LO path depends on the transient's maximum time step far more
 than on reltol or trtol. We checked it with benches/lo_phase.sp (LO path alone, 8 degrees of
 LO error, 2 pF loads, phase from the one-LO-period moving average) at each corner, on the
-schematic, on 2026-12-22. The reference is reltol 1e-4, trtol 1 and a 2.5 ps maximum step;
+schematic of the single-tap LO driver, on 2026-12-22. The reference is reltol 1e-4, trtol 1 and a 2.5 ps maximum step;
 reltol 1e-5, trtol 1 and 5 ps read 0.015 degree from it at tt.
 
 | reltol, trtol, maximum step | tt | slow_cold | fast_hot |
@@ -38,8 +38,11 @@ The acquire deck and the loop bench's closed-loop deck use the same options with
 maximum step. A 0.4 us probe of the whole macro with its sequencer at tt (LO running from
 0.2 us) took 253 CPU seconds at 50 ps, 471 at 5 ps and 794 at 2.5 ps, so the converged step
 would make each whole-macro run three times longer than CI allows. At 50 ps the LO path
-alone reads 0.36 to 0.80 degree from the reference at a fixed trim, and the numerics bench
-prints that figure as macro_step_error_deg. In the closed loop this error acts like one more
+alone read 0.36 to 0.80 degree from the reference at a fixed trim with the single-tap LO
+driver of the table above, and 0.09, 0.18 and 0.18 degree at tt, slow_cold and fast_hot with
+the present driver (numerics bench, `signoff sim signoff/pigment_lock.toml numerics --corner
+CORNER --samples 0`, which prints it as macro_step_error_deg; the same runs put the chosen
+numerics at -0.012, +0.004 and +0.005 degree from the reference). In the closed loop this error acts like one more
 I/Q phase error of the LO path, which the loop trims out: the residual is set by where the
 detector sees zero net charge, and the detector and the phase measurement read the same
 simulated baseband. It does move the baseband phase at a given trim away from the block runs,
