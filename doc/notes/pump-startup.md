@@ -125,3 +125,15 @@ still missed, because the draws that the added devices bring have a wider spread
 ones. A lock point whose mean and 3 sigma moves by 0.25 degree with the order of the draws is
 not known to better than that, and 30 samples leave sigma uncertain by about 13 %, so the
 margin of this row has to come from the design (design review, item 22).
+
+## What the remaining tail costs the loop
+
+The loop bench runs of 2026-12-22 with the assist (schematic, `signoff sim
+signoff/pigment_lock.toml loop --corner C --samples 0`, started 0.35 degree off the predicted
+lock point) show the tail directly. At slow_cold the phase rose from +0.33 to +0.84 degree in
+the first five CAL cycles and came back to -0.01 degree by the end of the 2.16 us run; at
+fast_hot it rose from +0.41 to +1.10 degree and was still at +0.29 degree after 2.76 us. Both
+moves are the lock point following the pump's currents as pb and pc finish settling, not the
+loop's own transient, so the bench's tail fit finds no single decay and withholds the
+residual. A run before the assist (tt, same bench) swung to -12.4 degrees. The residual row
+therefore waits on this row.
