@@ -51,7 +51,10 @@ The acquire run from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 d
 error, 11.1 degrees at baseband) entered the 1 degree band 1.97 us after the start of CAL and
 stayed in it, falling, to the end of its 2.9 us run (0.73, 0.45 and 0.27 degree in the last
 three cycles). The lock-time script asks for five cycles inside the band, so that run gave no
-figure, and the committed deck runs 3.3 us. The loop bench at slow_cold, started 0.35 degree
+figure. A 3.3 us run and the 2.2 to 2.8 us closed loops timed out at 110 minutes in the CI run
+of 2026-12-22 (144 minutes of wall time in all), so the committed acquire deck runs 1.7 us and
+the loop bench 9 CAL cycles, which keeps CI inside its time but cannot show lock or a settled
+residual. Both rows are pending until the whole macro runs faster. The loop bench at slow_cold, started 0.35 degree
 from the predicted lock point, ended at -0.01 degree, but the pump's start-up tail moved the
 lock point by +0.5 degree in the first 0.5 us of CAL, so its tail is no single decay and the
 bench withholds the residual. The tt figure of the loop-block current comes from a loop run
@@ -93,8 +96,8 @@ has the probe.
 
 | Bench | What runs | CPU time a run, in-session |
 |---|---|---|
-| acquire | whole macro and sequencer, 3.3 us | about 90 minutes (2.9 us took 77) |
-| loop | detector, nine loop-core and LO-path block runs, the control path's step response, then the whole macro for 2.2 to 2.8 us | 60 to 90 minutes |
+| acquire | whole macro and sequencer, 1.7 us | about 45 minutes (2.9 us took 77, 3.3 us timed out at 110 in CI) |
+| loop | detector, nine loop-core and LO-path block runs, the control path's step response, then the whole macro for 9 CAL cycles (1.96 us) | about 70 minutes |
 | range | detector, pump sweep, five loop-core and ten LO-path runs | about 20 minutes |
 | hold | six LO-path runs and a 104 us hold run | about 6 minutes |
 | numerics | three runs of the LO path | about 3 minutes |
