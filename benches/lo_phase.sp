@@ -1,8 +1,7 @@
 * lo_phase: baseband I/Q phase error of the LO path for given control voltages
 
 .param vcp=1.05 vref=1.05 test=0 lo_err=0
-.param per_lo={1/2.4e9} edge=30p
-.param delay_q={per_lo/4 + lo_err/360*per_lo}
+.param lo_start={0.25/2.4e9}
 .option num_threads=1
 .include $ROOT/benches/numerics.sp
 
@@ -11,11 +10,8 @@
 * supplies
 vddd vddd 0 {vddd}
 
-* LO phases, 50 ohm each, Q lags I by 90 degrees plus lo_err
-vloip loip_s 0 pulse(0 {vddd} 0 {edge} {edge} {per_lo/2-edge} {per_lo})
-vloin loin_s 0 pulse(0 {vddd} {per_lo/2} {edge} {edge} {per_lo/2-edge} {per_lo})
-vloqp loqp_s 0 pulse(0 {vddd} {delay_q} {edge} {edge} {per_lo/2-edge} {per_lo})
-vloqn loqn_s 0 pulse(0 {vddd} {delay_q+per_lo/2} {edge} {edge} {per_lo/2-edge} {per_lo})
+* LO phases, 50 ohm each
+.include $ROOT/benches/lo_source.sp
 rloip loip_s loip 50
 rloin loin_s loin 50
 rloqp loqp_s loqp 50

@@ -27,14 +27,14 @@ from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 LO_FREQUENCY = 2.4e9
 LO_ERROR_DEG = 8.0
-PRESET_OFFSET_DEG = 0.35
+PRESET_OFFSET_DEG = 0.25
 CYCLE = 100e-9
 LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
 STEP_WINDOW = (3e-6, 8e-6)
-CAL_CYCLES_MIN, CAL_CYCLES_MAX = 9, 9
+CAL_CYCLES_MIN, CAL_CYCLES_MAX = 8, 13
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
 RATE_RANGE = (0.5, 2.0)
@@ -94,8 +94,10 @@ def main():
     if slope <= 0:
         raise MeasurementError(f"control path slope {slope:.1f} deg/V has the wrong sign")
     vcp_lock = first["vcp"] + (lock_phase - first["phase_deg"]) / slope
-    at_lock = path_phase(corner, vcp_lock, "lock")
+
+    # The preset point, a quarter of a degree from lock, also gives the LO figures at lock.
     preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
+    at_lock = preset
     offset = preset["phase_deg"] - lock_phase
 
     gain_model = slope * charge_per_degree / LOOP_CAPACITANCE
@@ -105,7 +107,7 @@ def main():
     frequencies = np.concatenate((np.geomspace(1e4, 4.9e6, 270), [0.5 / CYCLE]))
     *_, path = control_path(step_folder / "core_ac_step.txt", frequencies, STEP_WINDOW[0], STEP_WINDOW[1])
     crossover, phase_margin = margin(gain_model, CYCLE, frequencies, path)
-    needed = settling_cycles(gain_model, CYCLE, frequencies, path)
+    needed = settling_cycles(gain_model, CYCLE, frequencies, path, MAX_REMAINING_DEG / PRESET_OFFSET_DEG)
     cycles = min(max(needed, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
     stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
 
@@ -124,7 +126,6 @@ def main():
     print(f"control_slope_deg_per_v = {slope:.2f}")
     print(f"detector_lock_deg = {lock_phase:.4f}")
     print(f"vcp_lock_v = {vcp_lock:.4f}")
-    print(f"lock_path_phase_deg = {at_lock['phase_deg']:.4f}")
     for phase_name in ("ip", "in", "qp", "qn"):
         print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
     mean_amplitude = (at_lock["amp_i_v"] + at_lock["amp_q_v"]) / 2

@@ -1,18 +1,14 @@
 * whole-macro testbench: sources through 50 ohm with real edges, next-stage loads
 
-.param lo_period={1/2.4e9} lo_edge=30p lo_start=200n
-.param q_delay={lo_start+lo_period*(90+lo_err)/360}
+.param lo_start=200n
 
 * supplies
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 
-* LO phases, Q lagging I by 90 degrees plus lo_err. The LO starts during WARMUP,
-* early enough for the tone check, which saves simulation time before START.
-Vloip loip_s 0 pulse(0 {vddd} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-Vloin loin_s 0 pulse(0 {vddd} {lo_start+lo_period/2} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-Vloqp loqp_s 0 pulse(0 {vddd} {q_delay} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-Vloqn loqn_s 0 pulse(0 {vddd} {q_delay+lo_period/2} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+* LO phases. The LO starts during WARMUP, early enough for the tone check, which saves
+* simulation time before START.
+.include lo_source.sp
 Rloip loip_s LOIP 50
 Rloin loin_s LOIN 50
 Rloqp loqp_s LOQP 50
