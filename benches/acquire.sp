@@ -14,7 +14,7 @@
 
 .option num_threads=1 klu
 .include $ROOT/benches/numerics.sp
-.tran 20p 3.2u 0 50p
+.tran 20p 3.5u 0 50p
 
 .control
 set num_threads=1

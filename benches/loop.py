@@ -21,7 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import blockrun  # noqa: E402
 from benches.blockrun import BlockRunError  # noqa: E402
 from measure.bbphase import cycle_phase  # noqa: E402
-from measure.loop_margin import control_path, margin, settling_cycles  # noqa: E402
+from measure.loop_margin import first_order_cycles  # noqa: E402
 from measure.tailfit import fit_tail  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
@@ -33,8 +33,7 @@ LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
-STEP_WINDOW = (3e-6, 8e-6)
-CAL_CYCLES_MIN, CAL_CYCLES_MAX = 8, 13
+CAL_CYCLES_MIN, CAL_CYCLES_MAX = 8, 16
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
 RATE_RANGE = (0.5, 2.0)
@@ -75,16 +74,14 @@ wrdata loop_bb.txt bb_i bb_q
 """
 
 
-def main():
-    corner = blockrun.Corner()
-
-    # lock point of the detector and charge per degree
+def predict(corner):
+    """Lock point, control slope, preset point and loop gain per cycle from the block runs."""
     detector, _ = blockrun.run(corner, "detector", blockrun.deck("detector.sp"),
                                need=["phase_error_deg", "charge_fc_per_deg"])
     lock_phase = detector["phase_error_deg"]
     charge_per_degree = abs(detector["charge_fc_per_deg"]) * 1e-15
 
-    # control-path slope from two points, then the point the loop is preset at
+    # control-path slope from two points
     first = path_phase(corner, 1.05, "a")
     vref = first["vref_v"]
     if abs(first["vcp"] - vref) > 0.02:
@@ -97,17 +94,21 @@ def main():
 
     # The preset point, a quarter of a degree from lock, also gives the LO figures at lock.
     preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
+    return {"lock_phase": lock_phase, "slope": slope, "vcp_lock": vcp_lock, "preset": preset,
+            "gain": slope * charge_per_degree / LOOP_CAPACITANCE}
+
+
+def main():
+    corner = blockrun.Corner()
+    predicted = predict(corner)
+    lock_phase, slope, preset = predicted["lock_phase"], predicted["slope"], predicted["preset"]
+    gain_model = predicted["gain"]
     at_lock = preset
     offset = preset["phase_deg"] - lock_phase
 
-    gain_model = slope * charge_per_degree / LOOP_CAPACITANCE
-
-    # loop dynamics from the control path's step response
-    _, step_folder = blockrun.run(corner, "core_ac", blockrun.deck("core_ac.sp"), need=["tail_pole_khz"])
-    frequencies = np.concatenate((np.geomspace(1e4, 4.9e6, 270), [0.5 / CYCLE]))
-    *_, path = control_path(step_folder / "core_ac_step.txt", frequencies, STEP_WINDOW[0], STEP_WINDOW[1])
-    crossover, phase_margin = margin(gain_model, CYCLE, frequencies, path)
-    needed = settling_cycles(gain_model, CYCLE, frequencies, path, MAX_REMAINING_DEG / PRESET_OFFSET_DEG)
+    # The lowpass adds a little to the first-order count; benches/margin.py gives the full
+    # step response and the phase margin.
+    needed = first_order_cycles(gain_model, PRESET_OFFSET_DEG, MAX_REMAINING_DEG)
     cycles = min(max(needed, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
     stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
 
@@ -125,7 +126,7 @@ def main():
 
     print(f"control_slope_deg_per_v = {slope:.2f}")
     print(f"detector_lock_deg = {lock_phase:.4f}")
-    print(f"vcp_lock_v = {vcp_lock:.4f}")
+    print(f"vcp_lock_v = {predicted['vcp_lock']:.4f}")
     for phase_name in ("ip", "in", "qp", "qn"):
         print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
     mean_amplitude = (at_lock["amp_i_v"] + at_lock["amp_q_v"]) / 2
@@ -134,8 +135,6 @@ def main():
     print(f"preset_offset_deg = {offset:.3f}")
     print(f"preset_phase_error_deg = {warmup.mean() - preset['phase_deg']:.4f}")
     print(f"loop_gain_model = {gain_model:.4f}")
-    print(f"loop_crossover_khz = {crossover / 1e3:.1f}")
-    print(f"loop_phase_margin_deg = {phase_margin:.1f}")
     print(f"loop_settling_cycles = {needed}")
     print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
     print(f"remaining_deg = {fit.remaining:.4f}")

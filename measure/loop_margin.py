@@ -121,6 +121,15 @@ def step_error(gain, cycle, frequencies, response, count=SETTLING_CYCLES):
     return error[: count // 2]
 
 
+def first_order_cycles(gain, start, remaining):
+    """Cycles for a first-order sampled loop of this gain per cycle to decay from start to remaining."""
+    if not 0 < gain < 1:
+        raise ValueError(f"loop gain per cycle must lie between 0 and 1, got {gain}")
+    if not 0 < remaining < start:
+        raise ValueError(f"need 0 < remaining < start, got {remaining} and {start}")
+    return math.ceil(math.log(start / remaining) / -math.log(1 - gain))
+
+
 def settling_cycles(gain, cycle, frequencies, response, ratio=SETTLED_RATIO):
     """Cycles after which a step stays within ratio of its size."""
     if not 0 < ratio < 1:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.loop_margin import margin, response_from_step, settling_cycles, step_error
+from measure.loop_margin import first_order_cycles, margin, response_from_step, settling_cycles, step_error
 
 CYCLE = 100e-9
 FREQUENCIES = np.concatenate((np.geomspace(1e3, 4.9e6, 400), [5e6]))
@@ -113,3 +113,16 @@ def test_settling_needs_response_up_to_half_the_sampling_rate():
     short = FREQUENCIES[FREQUENCIES < 2e6]
     with pytest.raises(ValueError, match="half the sampling rate"):
         settling_cycles(0.1, CYCLE, short, flat(short))
+
+
+def test_first_order_cycles_known_answer():
+    # (1 - 0.5)^3 = 1/8, so 0.4 decays to 0.05 in exactly three cycles
+    assert first_order_cycles(0.5, 0.4, 0.05) == 3
+    # half the gain needs far more than twice the cycles here: ln 8 / -ln 0.75 = 7.2
+    assert first_order_cycles(0.25, 0.4, 0.05) == 8
+
+
+def test_first_order_cycles_rejects_bad_input():
+    for gain, start, remaining in ((0.0, 0.4, 0.05), (1.0, 0.4, 0.05), (0.2, 0.05, 0.4), (0.2, 0.4, -0.1)):
+        with pytest.raises(ValueError):
+            first_order_cycles(gain, start, remaining)
