@@ -113,15 +113,15 @@ C {devices/lab_pin.sym} 1180 440 0 0 {name=l41 lab=pc}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l42 lab=nu}
 C {devices/lab_pin.sym} 1220 440 0 1 {name=l43 lab=VDDA}
 T {UP cascode, 0.1 V of Vsd left at vcp 1.25 V and slow_cold} 1330 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=MPX W=20 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=MPX W=100 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 410 0 1 {name=l44 lab=VDDA}
+C {devices/lab_pin.sym} 1820 410 0 1 {name=l44 lab=sx}
 C {devices/lab_pin.sym} 1780 440 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l46 lab=gx}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l47 lab=VDDA}
-T {cascode bias current, about 10 uA, starts only once pb has formed} 1930 400 0 0 0.2 0.2 {}
+T {cascode bias current, about 10 uA, wide so that it holds 10 uA over RX} 1930 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNX W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -484,3 +484,8 @@ C {devices/lab_pin.sym} -20 2860 0 0 {name=l413 lab=enb}
 C {devices/lab_pin.sym} 20 2890 0 1 {name=l414 lab=VSS}
 C {devices/lab_pin.sym} 20 2860 0 1 {name=l415 lab=VSS}
 T {holds the kick off while en is low} 130 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2860 0 0 {name=RX W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2830 0 1 {name=l416 lab=VDDA}
+C {devices/lab_pin.sym} 600 2890 0 1 {name=l417 lab=sx}
+C {devices/lab_pin.sym} 580 2860 0 0 {name=l418 lab=VSS}
+T {8 kOhm degenerates MPX, so that pc follows the tail of pb at 1.4 times its error instead of 2.3} 730 2820 0 0 0.2 0.2 {}

@@ -137,3 +137,106 @@ moves are the lock point following the pump's currents as pb and pc finish settl
 loop's own transient, so the bench's tail fit finds no single decay and withholds the
 residual. A run before the assist (tt, same bench) swung to -12.4 degrees. The residual row
 therefore waits on this row.
+
+## Third attempt: the cascode bias following pb
+
+### Cause
+
+Probes of the startup deck with the assist as built show that the last line, pc, is not held
+back by its own diode. Its current comes from MPX, whose gate is on pb, and MPX at L = 3 um has
+about twice the gm/I of the pc diode stack, so any error left on pb shows on pc 2.3 to 2.7
+times larger at tt and about twice as large at fast_hot. The pc band of 0.1 % (0.39 mV at tt)
+is therefore reached only when pb is within about 0.17 mV, far inside pb's own band, and pc
+ends 0.12 us after pb at tt and 0.10 us after it at slow_cold.
+
+At fast_hot the row is set by the gn overshoot, and its cause lies outside the assist. While
+the pump is held, the DN sink drains into vrep, and until the replica buffer forms (0.16 us at
+fast_hot) the sink holds vrep, and with it nd and xnd, near 0 V, so that MNDA runs in triode.
+Between 0.16 and 0.18 us vrep rises to 0.88 V, xnd to 0.29 V, and MNDA goes into saturation and
+gives up part of its gate charge, which lifts gn by about 60 mV while the gn kick is ending.
+The kick's end point is in effect balanced against this step. gn then decays on its diode with
+about 85 ns. A diagnostic copy of the startup deck, with an ideal switch holding nd at 1 V
+until 0.2 us, removed the overshoot but left gn 30 mV short at 0.18 us, on the same tail from
+below. A small PMOS clamp that held xnc, the drain of MNCA, near 1.6 V instead of the 6.3 V it
+reaches made the overshoot larger (25 mV).
+
+### Change
+
+MPX is degenerated, so that its current depends less on pb.
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| MPX | 20/3 um, source on VDDA | 100/3 um, source on sx | wide enough to carry about 10 uA over RX |
+| RX | | res_high_po 1/24 um, about 8 kOhm, VDDA to sx | degeneration, pc follows pb at 1.4 times its error instead of 2.3 |
+
+The main UP and DN sources, their references, the assist and the pins are unchanged. The
+gate area of MPX on pb grows from 60 to 300 um2, about 12 % of the line, and pb still settles
+sooner because its cascode gate pc does. The cascode bias current now moves a little with the
+resistor, and pc settles at 0.372, 0.183 and 0.558 V at tt, slow_cold and fast_hot (0.394,
+0.189 and 0.602 V before). At slow_cold this gives MPRA and MPUA 7 mV more Vsd and takes about
+the same from the UP cascode's 0.1 V at vcp 1.25 V.
+
+### Results
+
+The figures of the design as built come from `signoff sim signoff/pigment_lock.toml startup
+--corner CORNER --samples 0` on the schematic.
+
+| Figure (us after en) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| pump gn | 0.213 | 0.297 | 0.440 |
+| pump pb | 0.392 | 0.389 | 0.600 |
+| pump pc | 0.483 | 0.484 | 0.686 |
+| vcp, vq, vi, latest | 0.31 | 0.47 | 0.34 |
+| startup.settle_us (limit 0.5) | 0.483 | 0.484 | 0.686 |
+| the same before this change | 0.554 | 0.498 | 0.710 |
+
+The row is now met at tt and slow_cold and still missed at fast_hot, by 0.19 us, through the
+gn overshoot described above.
+
+The ratio of the pump's UP and DN currents was read from the drain currents of MPUB and MNDB
+in a copy of the startup deck that the command above generates, with the probes added and
+nothing else changed (`ngspice -b` on the copy). Its final value is taken at 3 us.
+
+| I_UP/I_DN within its final value (us after en) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 %, before | 0.338 | 0.346 | 0.505 |
+| 1 %, after | 0.269 | 0.297 | 0.524 |
+| 0.1 %, before | 0.604 | 0.496 | 0.790 |
+| 0.1 %, after | 0.582 | 0.486 | 0.811 |
+
+So at CAL start (0.5 us) the currents are still 0.2 % apart beyond their final ratio at tt
+and 1.2 % at fast_hot, which is about 0.1 and 0.5 degree of lock point.
+
+After the change the detector bench at slow_cold with its 30 samples (`signoff sim
+signoff/pigment_lock.toml detector --corner slow_cold`) gives the lock point's mean and 3 sigma
+as -1.136 and +1.312 degree (sigma 0.408), against -1.143 and +1.320 before. The nominal lock
+point (`... detector --corner tt --samples 0`) is -0.023 degree, the stability bench at tt
+(`... stability --corner tt`) gives 59.8 degrees as the least phase margin of the amplifiers,
+as before, and the standby bench at fast_hot (`... standby --corner fast_hot --samples 0`)
+reads 1049.6 nA, as before.
+
+### Variants that did not help
+
+Each variant below was run in the same copy of the generated startup deck, with the pump's
+subcircuit replaced by the variant's netlist. The figure is the latest of gn, pb and pc
+within 0.1 %, which is what the row reads.
+
+| Variant | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| PMOS clamps, 2/0.5 um with gate on gn, on xnc and xnr | | | 0.760 |
+| the same plus NMOS clamps on xpr, xpu and xk | | | 0.743 |
+| bleeds of the pb and pc kicks halved (0.5 uA) | 0.606 | 0.772 | 0.738 |
+| gn kick MGK 12 um instead of 16 | 0.839 | | 0.676 |
+| gn sense MGS 5 um instead of 4.6 | 0.664 | | 0.648 |
+| pc current from gn, NMOS 20/8 um in place of MPX, MNX and MNK | 0.682 | 0.767 | 0.440 |
+| the same at 10/8 um with the pc stack halved | 0.616 | 0.664 | 0.537 |
+| pc current from gn, NMOS 5/2 um | 0.513 | 0.578 | 0.572 |
+| pc current from ibs, NMOS 20/4 um | 0.710 | 0.807 | 0.650 |
+| MPX 100/3 um over 10 kOhm | 0.475 | 0.502 | 0.670 |
+
+Halving the bleeds lets the pb and pc kicks overshoot. Feeding pc from gn or ibs settles pc
+early but loads gn or the ibs line, so that the gn kick stops 6 to 20 mV short at tt and
+slow_cold and gn finishes on its diode. The 5/2 um device also left pc about 65 mV high at tt
+and 60 mV high at slow_cold, too little Vsd for MPRA and MPUA. The one variant that removed the
+fast_hot miss, pc from gn through 20/8 um, is the lead for the next attempt, if the gn kick
+can be retuned for the extra 1.4 pF on gn.
