@@ -43,6 +43,11 @@ xdut BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_limqb 
 + ibn_pump ibn_rep ibn_pre ibn_start VDDA VSS phase_detector
 xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA VSS loop_core
 
+* sequencer's load on ip, the route between the blocks as in pigment_lock and the
+* D pin of its first synchronizer flop (sky130_fd_sc_hd__dfrtp_1, tt liberty)
+Cw_ip ip VSS 23f
+Cflop_ip ip VSS 1.98f
+
 .control
 set num_threads=1
 save i(vhold) v(xdut.xgates.pr) v(half)

@@ -32,6 +32,11 @@ Xdetector BBIP BBIN BBQP BBQN ip vcp pump preset en vref ibp_limi ibp_limq ibp_l
 Xcore vcp vref vq vi vci vcq atest track ibn_loop ibn_inv ibn_read VDDA 0 loop_core
 Xlevel vcp en cf_low VDDA 0 level_detect
 
+* sequencer's load on ip, the route between the blocks as in pigment_lock and the
+* D pin of its first synchronizer flop (sky130_fd_sc_hd__dfrtp_1, tt liberty)
+Cw_ip ip 0 23f
+Cflop_ip ip 0 1.98f
+
 * delay-line gates on the held nodes, with the LO stopped low; tester load on ATEST
 Xdli1 0 vci 0 delay_line
 Xdli2 0 vci 0 delay_line

@@ -184,8 +184,9 @@ table. Where the covering run is not built yet, the row on the pending list says
      - loop bench prints the I/Q gain imbalance at lock; pending list.
    * - Only Ip carries the sequencer's input load.
      - serious
-     - open.
-     - pending list.
+     - the sequencer takes a buffered copy of Ip from detector_gates, with dummy
+       buffers on Qp and Qn, and the benches load it with the route and the flop.
+     - residual_mismatch row; note on the load on ip.
    * - The precharge dumps C_F onto vref.
      - serious
      - see the pending list and the note on the pump start-up.

@@ -4,14 +4,16 @@
 + ibp_limd ibn_pump ibn_rep ibn_pre ibn_start VDDA VSS
 
 * limiters, I, Q and inverted Q
-xlimi BBIP BBIN ip en ibp_limi VDDA VSS limiter
+xlimi BBIP BBIN ip_limited en ibp_limi VDDA VSS limiter
 xlimq BBQP BBQN qp en ibp_limq VDDA VSS limiter
 xlimqb BBQN BBQP qn en ibp_limqb VDDA VSS limiter
 
 * input stage alone on the I pair, swapped so that every pin sees one inp and one inn
 xlimd BBIN BBIP en ibp_limd VDDA VSS limiter_dummy
 
-xgates ip qp qn pump up upb dn dnb VDDA VSS detector_gates
+* The port ip carries the gates' buffered copy of Ip, so that the route to the sequencer
+* and its flop load the I limiter no more than qp and qn, whose gates carry dummy buffers.
+xgates ip_limited qp qn pump up upb dn dnb ip VDDA VSS detector_gates
 xpump up upb dn dnb vcp vrep preset vpre en ibn_pump ibn_start VDDA VSS charge_pump
 
 * replica buffer holds the steering node at vcp
@@ -26,7 +28,7 @@ xrisolate vpre vfollow VSS sky130_fd_pr__res_high_po W=1 L=15
 xcf vcp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=4 m=4
 
 * wire loads, estimated
-cw_ip ip VSS 10f
+cw_ip ip_limited VSS 10f
 cw_qp qp VSS 10f
 cw_qn qn VSS 10f
 cw_up up VSS 5f

@@ -20,6 +20,7 @@ Xsequencer CLK RST_N START TEST ip cf_low en preset pump track test_en DONE NO_T
 
 * estimated wire loads of the long nets between blocks
 Cw_vcp vcp VSS 10f
+Cw_ip ip VSS 23f
 Cw_vci vci VSS 15f
 Cw_vcq vcq VSS 15f
 Cw_vref vref VSS 20f

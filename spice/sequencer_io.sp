@@ -11,6 +11,10 @@ aseq [d_clk d_rst d_start d_test d_ip d_low] [d_en d_preset d_pump d_track d_tes
 adac [d_en d_preset d_pump d_track d_test_en d_done d_no_tone] [en_l preset_l pump_l track_l test_en_l done_l no_tone_l] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
+* The bridge draws nothing from ip, so the D pin of the first synchronizer flop is put in
+* by hand, at the tt liberty's 1.98 fF for sky130_fd_sc_hd__dfrtp_1.
+Cflop_ip ip VSS 1.98f
+
 * output buffers
 Xbuf_en en_l VSS VSS VDDD VDDD en sky130_fd_sc_hd__buf_2
 Xbuf_preset preset_l VSS VSS VDDD VDDD preset sky130_fd_sc_hd__buf_2

@@ -4,35 +4,38 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -81 -6 0 0 0.3 0.3 {}
-T {@name} 135 -72 0 0 0.2 0.2 {}
-P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
-B 5 -152.5 -52.5 -147.5 -47.5 {name=ip dir=in}
-L 4 -150 -50 -130 -50 {}
-T {ip} -125 -54 0 0 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=qp dir=in}
-L 4 -150 -30 -130 -30 {}
-T {qp} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=qn dir=in}
-L 4 -150 -10 -130 -10 {}
-T {qn} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=pump dir=in}
-L 4 -150 10 -130 10 {}
-T {pump} -125 6 0 0 0.2 0.2 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=up dir=out}
-L 4 130 -50 150 -50 {}
-T {up} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=upb dir=out}
-L 4 130 -30 150 -30 {}
-T {upb} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=dn dir=out}
-L 4 130 -10 150 -10 {}
-T {dn} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=dnb dir=out}
-L 4 130 10 150 10 {}
-T {dnb} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=VDDA dir=inout}
-L 7 130 30 150 30 {}
-T {VDDA} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
-L 7 130 50 150 50 {}
-T {VSS} 125 46 0 1 0.2 0.2 {}
+T {@name} 135 -82 0 0 0.2 0.2 {}
+P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
+B 5 -152.5 -62.5 -147.5 -57.5 {name=ip dir=in}
+L 4 -150 -60 -130 -60 {}
+T {ip} -125 -64 0 0 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=qp dir=in}
+L 4 -150 -40 -130 -40 {}
+T {qp} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=qn dir=in}
+L 4 -150 -20 -130 -20 {}
+T {qn} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=pump dir=in}
+L 4 -150 0 -130 0 {}
+T {pump} -125 -4 0 0 0.2 0.2 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=up dir=out}
+L 4 130 -60 150 -60 {}
+T {up} 125 -64 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=upb dir=out}
+L 4 130 -40 150 -40 {}
+T {upb} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=dn dir=out}
+L 4 130 -20 150 -20 {}
+T {dn} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=dnb dir=out}
+L 4 130 0 150 0 {}
+T {dnb} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=tone dir=out}
+L 4 130 20 150 20 {}
+T {tone} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=VDDA dir=inout}
+L 7 130 40 150 40 {}
+T {VDDA} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=VSS dir=inout}
+L 7 130 60 150 60 {}
+T {VSS} 125 56 0 1 0.2 0.2 {}
