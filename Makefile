@@ -60,11 +60,12 @@ CORNER ?= tt
 sim: netlist rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# acquisition and closed loop at the typical corner, recorded under runs/typ
+# acquisition and closed loop at the typical corner, recorded under runs/typ; the loop gets
+# the CAL cycles that its settling needs, more than CI affords
 typ: deps netlist rtl
 	@mkdir -p runs/typ
 	@for bench in $(TYP_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee runs/typ/$$bench.txt || exit 1; \
+	  PIGMENT_LOOP_MAX_CYCLES=32 signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee runs/typ/$$bench.txt || exit 1; \
 	done
 
 clean:

@@ -4,7 +4,13 @@
 .option num_threads=1 method=gear reltol=1e-4
 
 * Q leads I by 90 + err degrees, first at err_a and then at err_b
-.param err_a=-2 err_b=2 err={err_a} cm=0.3 amp=0.15 fbb=10meg
+.param err_a=-2 err_b=2 err={err_a} cm=0.3 fbb=10meg
+
+* Baseband amplitudes per side, half the differential peak that the LO path gives at the
+* trim correcting 8 degrees of LO error (drive bench, schematic, 2026-12-22). The corner is
+* told apart by its supply. The trim correcting -8 degrees gives the same within 0.4 %.
+.param amp_i={vdd < 1.7 ? 0.1828 : (vdd > 1.9 ? 0.1569 : 0.1597)}
+.param amp_q={vdd < 1.7 ? 0.1831 : (vdd > 1.9 ? 0.1569 : 0.1598)}
 .csparam err_a={err_a}
 .csparam err_b={err_b}
 
@@ -13,10 +19,10 @@ vss VSS 0 0
 vhalf half 0 {vdd/2}
 
 * baseband from the mixers, 200 ohm and the 2 pF next stage per pin
-vip sip VSS sin({cm} {amp} {fbb} 0 0 0)
-vin sin VSS sin({cm} {-amp} {fbb} 0 0 0)
-vqp sqp VSS sin({cm} {amp} {fbb} 0 0 {90+err})
-vqn sqn VSS sin({cm} {-amp} {fbb} 0 0 {90+err})
+vip sip VSS sin({cm} {amp_i} {fbb} 0 0 0)
+vin sin VSS sin({cm} {-amp_i} {fbb} 0 0 0)
+vqp sqp VSS sin({cm} {amp_q} {fbb} 0 0 {90+err})
+vqn sqn VSS sin({cm} {-amp_q} {fbb} 0 0 {90+err})
 rip sip BBIP 200
 rin sin BBIN 200
 rqp sqp BBQP 200

@@ -11,6 +11,7 @@ block runs predict.
 """
 
 import math
+import os
 import pathlib
 import sys
 
@@ -33,7 +34,9 @@ LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
-CAL_CYCLES_MIN, CAL_CYCLES_MAX = 8, 16
+CAL_CYCLES_SHORT = 6
+CAL_CYCLES_MAX = int(os.environ.get("PIGMENT_LOOP_MAX_CYCLES", "12"))
+RIPPLE_MEAN_PER_GAIN_DEG = 360 / 32
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
 RATE_RANGE = (0.5, 2.0)
@@ -47,10 +50,14 @@ def path_phase(corner, vcp, tag):
     return blockrun.control_phase(corner, vcp, tag, lo_err=LO_ERROR_DEG)
 
 
-def closed_loop_deck(preset, stop):
+def closed_loop_deck(preset, stop, ripple_mean):
+    # C_F starts at the level between pulse pairs, ripple_mean below the average that the
+    # loop buffer and lowpass pass on, as in a settled CAL
+    start = dict(preset, vcp=preset["vcp"] - ripple_mean, vq_v=preset["vq_v"] - ripple_mean,
+                 vi_v=preset["vi_v"] + ripple_mean)
     # the levels go in as text, so that $ROOT in the sequencer's d_cosim model is expanded too
     includes = "\n".join((blockrun.ROOT / "spice" / level).read_text() for level in SPICE_LEVELS)
-    conditions = " ".join(f"v(xdut.{node})={preset[key]:.5f}" for node, key in PRESET_NODES.items())
+    conditions = " ".join(f"v(xdut.{node})={start[key]:.5f}" for node, key in PRESET_NODES.items())
     return f"""* loop: whole macro and sequencer started near the predicted lock point
 .param lo_err={LO_ERROR_DEG} test=0
 .include {blockrun.STANDARD_CELLS}
@@ -95,7 +102,8 @@ def predict(corner):
     # The preset point, a quarter of a degree from lock, also gives the LO figures at lock.
     preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
     return {"lock_phase": lock_phase, "slope": slope, "vcp_lock": vcp_lock, "preset": preset,
-            "gain": slope * charge_per_degree / LOOP_CAPACITANCE}
+            "gain": slope * charge_per_degree / LOOP_CAPACITANCE,
+            "ripple_mean": charge_per_degree * RIPPLE_MEAN_PER_GAIN_DEG / LOOP_CAPACITANCE}
 
 
 def main():
@@ -106,13 +114,18 @@ def main():
     at_lock = preset
     offset = preset["phase_deg"] - lock_phase
 
-    # The lowpass adds a little to the first-order count; benches/margin.py gives the full
-    # step response and the phase margin.
-    needed = first_order_cycles(gain_model, PRESET_OFFSET_DEG, MAX_REMAINING_DEG)
-    cycles = min(max(needed, CAL_CYCLES_MIN), CAL_CYCLES_MAX)
+    # Within each Ip-high half cycle C_F rises by I T / 4 C_F and falls back, so in CAL its
+    # average sits ripple_mean above the level between pulses, 360/32 degrees per unit of
+    # loop gain (1.3 degree at tt). The loop buffer and lowpass pass that average on, and
+    # the pump is idle in WARMUP, so every CAL starts with that step. The run is sized for
+    # the step plus the preset offset; where CI cannot afford it, a short run still gives
+    # the supply current and the first cycles. benches/margin.py has the full dynamics.
+    needed = first_order_cycles(gain_model, PRESET_OFFSET_DEG + RIPPLE_MEAN_PER_GAIN_DEG * gain_model,
+                                MAX_REMAINING_DEG)
+    cycles = needed if needed <= CAL_CYCLES_MAX else CAL_CYCLES_SHORT
     stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
 
-    values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop),
+    values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop, predicted["ripple_mean"]),
                                   need=["t_cal", "vdda_current"])
     time, (in_phase, quadrature) = read_wrdata(folder / "loop_bb.txt", 2)
     times, errors = cycle_phase(time, in_phase, quadrature, LO_FREQUENCY)
@@ -135,6 +148,7 @@ def main():
     print(f"preset_offset_deg = {offset:.3f}")
     print(f"preset_phase_error_deg = {warmup.mean() - preset['phase_deg']:.4f}")
     print(f"loop_gain_model = {gain_model:.4f}")
+    print(f"ripple_mean_mv = {predicted['ripple_mean'] * 1e3:.3f}")
     print(f"loop_settling_cycles = {needed}")
     print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
     print(f"remaining_deg = {fit.remaining:.4f}")
