@@ -93,14 +93,20 @@ LO_FIGURES = ("duty_", "amp_", "gain_imbalance")
 CORE_NODES = ["vq_v", "vi_v", "vci_v", "vcq_v", "vref_v", "li_v", "lq_v", "vcp_current"]
 
 
+def core_nodes(corner, vcp, tag, test=0):
+    """Loop nodes with vcp forced, from the loop core with the pump idle."""
+    nodes, _ = run(corner, f"core_{tag}", deck("core_dc.sp"), {"vcp": f"{vcp:.5f}", "test": test},
+                   need=CORE_NODES)
+    return nodes
+
+
 def control_phase(corner, vcp, tag, lo_err=0, test=0):
     """Baseband phase error with vcp forced, and the loop nodes it gives.
 
     The loop nodes come from the real loop buffer, inverting amplifier, lowpass and track
     switches with the pump idle; the LO path then runs with its gates at the held voltages.
     """
-    nodes, _ = run(corner, f"core_{tag}", deck("core_dc.sp"), {"vcp": f"{vcp:.5f}", "test": test},
-                   need=CORE_NODES)
+    nodes = core_nodes(corner, vcp, tag, test)
     phase, _ = run(corner, f"lo_{tag}", deck("lo_phase.sp"),
                    {"vcp": f"{nodes['vcq_v']:.6f}",
                     "vref": f"{(nodes['vci_v'] + nodes['vcq_v']) / 2:.6f}",

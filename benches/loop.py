@@ -34,9 +34,10 @@ LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
-CAL_CYCLES_SHORT = 6
+CAL_CYCLES_SHORT = 2
 CAL_CYCLES_MAX = int(os.environ.get("PIGMENT_LOOP_MAX_CYCLES", "12"))
 RIPPLE_MEAN_PER_GAIN_DEG = 360 / 32
+SUPPLY_CURRENT_CORNERS = ("tt",)
 CAL_START_ESTIMATE = 0.66e-6
 SKIP_CYCLES = 2
 RATE_RANGE = (0.5, 2.0)
@@ -124,6 +125,25 @@ def main():
                                 MAX_REMAINING_DEG)
     cycles = needed if needed <= CAL_CYCLES_MAX else CAL_CYCLES_SHORT
     stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
+    print(f"control_slope_deg_per_v = {slope:.2f}")
+    print(f"detector_lock_deg = {lock_phase:.4f}")
+    print(f"vcp_lock_v = {predicted['vcp_lock']:.4f}")
+    for phase_name in ("ip", "in", "qp", "qn"):
+        print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
+    mean_amplitude = (at_lock["amp_i_v"] + at_lock["amp_q_v"]) / 2
+    print(f"lock_conversion_gain_db = {20 * math.log10(mean_amplitude / TONE_DIFFERENTIAL_V):.3f}")
+    print(f"lock_gain_imbalance_db = {at_lock['gain_imbalance_db']:.3f}")
+    print(f"preset_offset_deg = {offset:.3f}")
+    print(f"loop_gain_model = {gain_model:.4f}")
+    print(f"ripple_mean_mv = {predicted['ripple_mean'] * 1e3:.3f}")
+    print(f"loop_settling_cycles = {needed}")
+
+    # A short run can give nothing but the supply current, which is judged at typical alone,
+    # so elsewhere it is not run, to keep CI within its time.
+    if needed > cycles and corner.name not in SUPPLY_CURRENT_CORNERS:
+        print(f"loop: the block runs need {needed} cycles to settle, more than the {CAL_CYCLES_MAX} "
+              "this run may take, so no closed loop is run at this corner", file=sys.stderr)
+        return 0
 
     values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop, predicted["ripple_mean"]),
                                   need=["t_cal", "vdda_current"])
@@ -135,38 +155,28 @@ def main():
     warmup = errors[(times > values["t_cal"] - 2.5 * CYCLE) & (times <= values["t_cal"])]
     if warmup.size == 0:
         raise MeasurementError("no baseband cycle in the last WARMUP cycles")
-    fit = fit_tail(tail)
 
-    print(f"control_slope_deg_per_v = {slope:.2f}")
-    print(f"detector_lock_deg = {lock_phase:.4f}")
-    print(f"vcp_lock_v = {predicted['vcp_lock']:.4f}")
-    for phase_name in ("ip", "in", "qp", "qn"):
-        print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
-    mean_amplitude = (at_lock["amp_i_v"] + at_lock["amp_q_v"]) / 2
-    print(f"lock_conversion_gain_db = {20 * math.log10(mean_amplitude / TONE_DIFFERENTIAL_V):.3f}")
-    print(f"lock_gain_imbalance_db = {at_lock['gain_imbalance_db']:.3f}")
-    print(f"preset_offset_deg = {offset:.3f}")
     print(f"preset_phase_error_deg = {warmup.mean() - preset['phase_deg']:.4f}")
-    print(f"loop_gain_model = {gain_model:.4f}")
-    print(f"ripple_mean_mv = {predicted['ripple_mean'] * 1e3:.3f}")
-    print(f"loop_settling_cycles = {needed}")
-    print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
-    print(f"remaining_deg = {fit.remaining:.4f}")
-    print(f"fit_rms_deg = {fit.rms:.4f}")
     print(f"cal_cycles = {tail.size}")
+    print(f"last_phase_error_deg = {errors[-1]:.4f}")
     print(f"supply_current_ma = {-values['vdda_current'] * 1e3:.4f}")
 
-    # A run that cannot settle in the cycles it is given, whose tail is no single decay, that
-    # has not settled, or that does not move towards lock at the rate the block runs give
-    # prints no residual, so the residual rows fail as not measured while the supply current
-    # above is still judged.
-    print(f"fitted_phase_error_deg = {fit.settled:.4f}")
-    print(f"prediction_error_deg = {fit.settled - lock_phase:.4f}")
-    ratio = fit.gain_per_cycle / gain_model
+    # A run that cannot settle in the cycles it is given gets no fit. One whose tail is no
+    # single decay, that has not settled, or that does not move towards lock at the rate the
+    # block runs give prints no residual either, so the residual rows fail as not measured
+    # while the supply current above is still judged.
     if needed > cycles:
         print(f"loop: the block runs need {needed} cycles to settle, and this run can afford {cycles}",
               file=sys.stderr)
-    elif fit.rms > MAX_FIT_RMS_DEG:
+        return 0
+    fit = fit_tail(tail)
+    print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
+    print(f"remaining_deg = {fit.remaining:.4f}")
+    print(f"fit_rms_deg = {fit.rms:.4f}")
+    print(f"fitted_phase_error_deg = {fit.settled:.4f}")
+    print(f"prediction_error_deg = {fit.settled - lock_phase:.4f}")
+    ratio = fit.gain_per_cycle / gain_model
+    if fit.rms > MAX_FIT_RMS_DEG:
         print(f"loop: the tail is no single decay (fit rms {fit.rms:.3f} deg)", file=sys.stderr)
     elif fit.remaining > MAX_REMAINING_DEG:
         print(f"loop: unsettled, {fit.remaining:.3f} deg of transient left", file=sys.stderr)

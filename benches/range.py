@@ -58,7 +58,7 @@ def main():
     corrects_negative = detector["charge_a_fc"] > 0
     corrects_positive = detector["charge_b_fc"] < 0
 
-    reference = blockrun.control_phase(corner, 1.05, "vref")
+    reference = blockrun.core_nodes(corner, 1.05, "vref")
     vref = reference["vref_v"]
     low, high = pump_window(corner, vref)
 

@@ -179,9 +179,10 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - The detector bench drives the limiters with equal amplitudes that the macro
        never gives.
      - serious
-     - the LO duty-cycle fix keeps I and Q within 0.1 dB across the window; the bench
-       at the macro's amplitudes is open.
-     - loop bench prints the I/Q gain imbalance at lock; pending list.
+     - the LO duty-cycle fix keeps I and Q within 0.1 dB across the window, and the
+       detector bench drives each corner at the amplitudes that the drive bench reads
+       from the LO path at the trims of +8 and -8 degrees.
+     - detector bench; drive bench; note on the detector drive.
    * - Only Ip carries the sequencer's input load.
      - serious
      - the sequencer takes a buffered copy of Ip from detector_gates, with dummy
@@ -212,8 +213,11 @@ table. Where the covering run is not built yet, the row on the pending list says
      - pending list.
    * - The settled tail is not one clean decay.
      - minor
-     - bypass removed; the loop bench keeps its fit checks.
-     - loop bench at every corner.
+     - bypass removed. What remained at tt is the mean of the pump ripple on C_F, which
+       steps the control voltages by 360/32 degrees per unit of loop gain when CAL
+       begins; the loop bench presets C_F below the average by that mean and sizes its
+       run for the step. Open at every corner, because the decay outlasts what CI runs.
+     - loop bench; note on the step at the start of CAL; pending list.
    * - Device bypass breaks charge on floating nodes.
      - critical
      - no deck sets bypass.
@@ -226,5 +230,5 @@ table. Where the covering run is not built yet, the row on the pending list says
      - serious
      - the lowpass is three sections of rising impedance, which lifts the phase margin
        at slow_cold from 45 to 54 degrees with the ripple kept near 0.03 degree.
-     - loop bench prints the crossover, phase margin and settling cycles at every
+     - margin bench prints the crossover, phase margin and settling cycles at every
        corner; note on the loop margin.

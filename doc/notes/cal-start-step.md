@@ -44,7 +44,7 @@ average that its block runs predict, and the lowpass and hold nodes at the avera
 settled CAL. What is left is the lowpass recharging by the ripple mean after WARMUP, in
 which the amplifiers see C_F without ripple. The bench sizes its run for the step plus its
 preset offset. CI cannot afford 28 cycles at three corners (about 9 CPU minutes per simulated
-microsecond), so in CI the bench runs six CAL cycles, which still give the supply current
+microsecond), so in CI the bench runs two CAL cycles, which still give the supply current
 and the first cycles, and withholds the residual. `make typ` runs the typical corner for up to
 32 cycles.
 

@@ -12,7 +12,7 @@ benches/core_ac.sp runs two copies of the core_dc bench (same bias, detector, lo
 
 measure/loop_margin.py takes g, T and H (the mean of the two lines, which move the phase by about equal amounts) and gives the crossover, the phase margin and the number of cycles after which a step stays within 1/7 of its size (0.35 to 0.05 degree), from an inverse DFT of z / (z - 1 + g H).
 
-g comes from the block runs that the loop bench uses at the same corner: q from the detector bench, K from core_dc.sp and lo_phase.sp at vref and vref - 0.08 V with 8 degrees of LO error. The phase ripple is K times the ripple of the mean of the two lines.
+g comes from the block runs that the loop bench uses at the same corner (benches/margin.py runs them, then core_ac.sp, and prints the crossover, phase margin and settling cycles; `signoff sim signoff/pigment_lock.toml margin --corner CORNER --samples 0`): q from the detector bench, K from core_dc.sp and lo_phase.sp at vref and vref - 0.08 V with 8 degrees of LO error. The phase ripple is K times the ripple of the mean of the two lines.
 
 | Corner | q (fC/deg) | K (deg/V) | g per cycle |
 |---|---|---|---|

@@ -29,8 +29,15 @@ no charge-based error estimate controls.
 Every LO-path deck therefore includes benches/numerics.sp (reltol 2e-3, trtol 3, and xtrtol
 3, because any XSPICE element otherwise resets trtol to 1), and the LO-path block runs take a
 2.5 ps maximum step. They cost about 45 CPU seconds a run against about 100 for the
-reference. The numerics bench repeats the check at every corner in CI and fails beyond 0.05
-degree. No deck sets device bypass.
+reference. The numerics bench (`signoff sim signoff/pigment_lock.toml numerics --corner
+CORNER --samples 0`) repeats the check and fails beyond 0.05 degree. No row of the
+specification reads it, so `signoff run` lists it as not run and CI does not repeat it. No
+deck sets device bypass.
+
+The LO now comes from benches/lo_source.sp, with tanh-shaped edges instead of pulse corners
+(note on the simulation rate). With it the numerics bench at tt read 10.975 degree with the
+project's numerics against 10.972 with the tight ones (0.0035 degree apart), and the 50 ps
+whole-macro step read -0.14 degree from the tight run.
 
 ## The whole-macro decks
 
