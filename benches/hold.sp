@@ -1,4 +1,4 @@
-pigment-lock hold pair, droop of the held trims over 100 us after power-down
+pigment-lock hold pair: hold step, HOLD and 100 us after power-down, LO stopped
 .option num_threads=1 method=gear
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/loop_core.sp
@@ -6,10 +6,12 @@ pigment-lock hold pair, droop of the held trims over 100 us after power-down
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 
-* track opens at 4 us, en falls at 4.5 us, test_en is high only in the readout case
-.param t_open=4u t_down=4.5u t_end=104.5u
+* Track closes at 300 ns as at the start of CAL, because the boost capacitors of the track
+* switches charge only while track is low. It opens at 4 us, en stays high for the four
+* clocks of HOLD (125 ns at 32 MHz) and then falls. test_en is high only in the readout case.
+.param t_close=300n t_open=4u t_down=4.125u
 .param trim_v=0.09
-Vtrack_in track_in 0 pulse({vddd} 0 {t_open} 1n 1n 1 2)
+Vtrack_in track_in 0 pwl(0 0 {t_close} 0 {t_close+1n} {vddd} {t_open} {vddd} {t_open+1n} 0)
 Xtrack track_in 0 0 VDDD VDDD track sky130_fd_sc_hd__buf_2
 Ven_in en_in 0 pulse({vddd} 0 {t_down} 1n 1n 1 2)
 Xen en_in 0 0 VDDD VDDD en sky130_fd_sc_hd__buf_2
@@ -44,39 +46,51 @@ Xread en test_high track vci_r vcq_r vref_r atest_r VDDA hold_case offset={trim_
 
 .control
 set num_threads=1
-tran 10n 104.5u 0 50n
-meas tran t_opened when v(track)=0.9 fall=1
-meas tran i_plus_open find v(vci_p) at=3.99u
-meas tran q_plus_open find v(vcq_p) at=3.99u
-meas tran i_plus_end find v(vci_p) at=104.5u
-meas tran q_plus_end find v(vcq_p) at=104.5u
-meas tran i_minus_open find v(vci_m) at=3.99u
-meas tran q_minus_open find v(vcq_m) at=3.99u
-meas tran i_minus_end find v(vci_m) at=104.5u
-meas tran q_minus_end find v(vcq_m) at=104.5u
-meas tran atest_end find v(atest_r) at=104.5u
-meas tran vref_end find v(vref_r) at=104.5u
-meas tran i_read_end find v(vci_r) at=104.5u
-meas tran q_read_end find v(vcq_r) at=104.5u
-let droop_i = 1000 * (i_plus_end - i_plus_open)
-let droop_q = 1000 * (q_plus_end - q_plus_open)
-let droop_i_neg = 1000 * (i_minus_end - i_minus_open)
-let droop_q_neg = 1000 * (q_minus_end - q_minus_open)
-let atest_error = 1000 * (atest_end - vref_end - i_read_end + q_read_end)
-let trim_i = 1000 * (i_plus_open - vref_end)
-echo "trim_i_mv = $&trim_i"
-echo "i_plus_open_v = $&i_plus_open"
-echo "q_plus_open_v = $&q_plus_open"
+tran 10n 104.125u 0 50n
+
+* tracked just before track falls, held at the end of HOLD, and 100 us after power-down
+meas tran i_plus_track find v(vci_p) at=3.995u
+meas tran q_plus_track find v(vcq_p) at=3.995u
+meas tran i_minus_track find v(vci_m) at=3.995u
+meas tran q_minus_track find v(vcq_m) at=3.995u
+meas tran i_plus_hold find v(vci_p) at=4.124u
+meas tran q_plus_hold find v(vcq_p) at=4.124u
+meas tran i_minus_hold find v(vci_m) at=4.124u
+meas tran q_minus_hold find v(vcq_m) at=4.124u
+meas tran i_plus_end find v(vci_p) at=104.125u
+meas tran q_plus_end find v(vcq_p) at=104.125u
+meas tran i_minus_end find v(vci_m) at=104.125u
+meas tran q_minus_end find v(vcq_m) at=104.125u
+
+echo "i_plus_track_v = $&i_plus_track"
+echo "q_plus_track_v = $&q_plus_track"
+echo "i_minus_track_v = $&i_minus_track"
+echo "q_minus_track_v = $&q_minus_track"
+echo "i_plus_hold_v = $&i_plus_hold"
+echo "q_plus_hold_v = $&q_plus_hold"
+echo "i_minus_hold_v = $&i_minus_hold"
+echo "q_minus_hold_v = $&q_minus_hold"
 echo "i_plus_end_v = $&i_plus_end"
 echo "q_plus_end_v = $&q_plus_end"
-echo "i_minus_open_v = $&i_minus_open"
-echo "q_minus_open_v = $&q_minus_open"
 echo "i_minus_end_v = $&i_minus_end"
 echo "q_minus_end_v = $&q_minus_end"
+
+* hold step and droop, +8 degree case
+let step_i = 1000 * (i_plus_hold - i_plus_track)
+let step_q = 1000 * (q_plus_hold - q_plus_track)
+let droop_i = 1000 * (i_plus_end - i_plus_hold)
+let droop_q = 1000 * (q_plus_end - q_plus_hold)
+echo "step_i_mv = $&step_i"
+echo "step_q_mv = $&step_q"
 echo "droop_i_mv = $&droop_i"
 echo "droop_q_mv = $&droop_q"
-echo "droop_i_neg_mv = $&droop_i_neg"
-echo "droop_q_neg_mv = $&droop_q_neg"
+
+* ATEST against vref + vci - vcq at the end of the hold
+meas tran atest_end find v(atest_r) at=104.125u
+meas tran vref_end find v(vref_r) at=104.125u
+meas tran i_read_end find v(vci_r) at=104.125u
+meas tran q_read_end find v(vcq_r) at=104.125u
+let atest_error = 1000 * (atest_end - vref_end - i_read_end + q_read_end)
 echo "atest_error_mv = $&atest_error"
 .endc
 .end
