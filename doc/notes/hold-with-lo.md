@@ -38,7 +38,7 @@ The hold nodes float, and each LO edge leaves a small Newton error in the charge
 
 Tightening reltol alone does not converge, and neither does the default reltol with tight vntol and abstol. At reltol 1e-4 with vntol 1 nV and abstol 1 fA the rate still moves by 10 uV/us when the step is halved, and a run of the bench at the tt held voltages read 19 uV/us on vci with the two halves of the window at 11 and 23. At reltol 1e-5 the two steps agree to 0.06 uV/us on vci and 0.9 uV/us on vcq, which is at most 0.09 mV over 100 us on one node, about 0.005 degree. The first and second halves of the window agree to within 0.8 uV/us. The LO-running deck therefore includes the shared numerics and then sets reltol 1e-5, vntol 1 nV and abstol 1 fA, with the 2.5 ps step of the LO-path decks. It runs 270 ns to keep the bench within its CI time, since the rate is steady from 20 ns on. In the 270 ns sign-off runs the halves of the vcq window differ by up to 1.7 uV/us, which is 0.17 mV over 100 us on one node and under 0.01 degree. No deck sets bypass.
 
-The sign-off deck itself (reltol 1e-5, 270 ns) at the tt held voltages of 1.1055 and 0.9742 V read 1.39 and 1.24 uV/us at 2.5 ps and 1.83 and 0.93 uV/us at 1.25 ps, the second run by hand on the deck of the tt sign-off run with only the step changed. The difference is 0.04 mV over 100 us.
+The sign-off deck itself (reltol 1e-5, 270 ns) at the tt held voltages of 1.1055 and 0.9742 V read 1.39 and 1.24 uV/us at 2.5 ps and 1.83 and 0.93 uV/us at 1.25 ps, the second run by hand on the deck of the tt sign-off run with only the step changed. The difference is 0.04 mV over 100 us. At fast_hot (1.1750 and 0.9851 V) the same pair read 6.78 and 6.99 uV/us at 2.5 ps and 8.13 and 11.08 uV/us at 1.25 ps. The step is less well converged there, by 0.14 and 0.41 mV over 100 us, which moves the trim by about 0.01 degree. The fast_hot figure below should be read with that margin.
 
 The same rates with the LO stopped (-0.5 uV/us) are the settling of the hold pair from its operating point and show the floor of the fit. When the LO starts on the floating nodes of this deck, their average falls by about 5.5 mV within the first cycles, before the fit begins. In use the LO is already running when track opens, so the charge is held with the LO running and this shift does not occur.
 
