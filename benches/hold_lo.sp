@@ -55,7 +55,7 @@ XClqn2 bbqn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 .save v(vci) v(vcq)
 * step is a fortieth of the LO period
-.tran 10.416667p 270n 0 2.5p
+.tran 10.416667p 170n 0 2.5p
 
 .control
 set num_threads=1

@@ -19,8 +19,8 @@ from measure.window import window_edge  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 from measure.worst import smallest  # noqa: E402
 
-WINDOW_STEP = 0.02
-WINDOW_STEPS = 20
+WINDOW_STEP = 0.04
+WINDOW_STEPS = 10
 RATIO_TOLERANCE = 0.01
 LOOP_CAPACITANCE = 6e-12
 

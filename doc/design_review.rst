@@ -149,8 +149,11 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - The pump's long-channel sources settle after WARMUP, so CAL starts with UP and
        DN apart.
      - critical
-     - open, see the note on the pump start-up and the pending list.
-     - startup row at every corner; loop bench fitted gain against the block runs.
+     - a start-up assist whose kicks fade as each gate line nears its target, and a
+       degenerated cascode-bias source so that pc no longer amplifies the tail of pb:
+       0.483 us at tt and 0.484 at slow_cold; fast_hot (0.686 us) is still missed after
+       three recorded attempts.
+     - startup row at every corner; note on the pump start-up; pending list.
    * - The weakest corner cannot settle within the CAL cycles that CI allowed.
      - serious
      - the loop bench sizes its run from the settling cycles of the control path's
@@ -190,12 +193,14 @@ table. Where the covering run is not built yet, the row on the pending list says
      - residual_mismatch row; note on the load on ip.
    * - The precharge dumps C_F onto vref.
      - serious
-     - see the pending list and the note on the pump start-up.
-     - startup row; acquire from a cold start.
+     - C_F is precharged from its own follower of vref, isolated by 5 kOhm, and the
+       startup bench drops preset where the sequencer does.
+     - startup row; acquire from a cold start (lock in 2.17 us at tt).
    * - The hold bench never bootstraps its track switch.
      - minor
-     - open.
-     - pending list.
+     - the hold bench starts track low, closes it at 300 ns and reads the hold step
+       (about 1 to 2 mV, nearly all common mode).
+     - hold row; note on the hold with the LO running.
    * - A recalibration does not start from the last trim.
      - serious
      - open (make corners).
@@ -209,8 +214,9 @@ table. Where the covering run is not built yet, the row on the pending list says
        lock point at every corner; note on the LO duty cycle.
    * - The trim drifts while track is open and en is high.
      - serious
-     - no deck sets device bypass; the hold bench with the LO running is open.
-     - pending list.
+     - no deck sets device bypass; the hold bench covers HOLD with en high and track
+       open, and runs the LO through the hold at numerics whose drift rate converges.
+     - hold row; note on the hold with the LO running.
    * - The settled tail is not one clean decay.
      - minor
      - bypass removed. What remained at tt is the mean of the pump ripple on C_F, which
@@ -224,8 +230,10 @@ table. Where the covering run is not built yet, the row on the pending list says
      - note on numerics, which names the options of the LO-path decks.
    * - The hold is measured with the LO stopped.
      - serious
-     - open.
-     - pending list.
+     - a second hold run keeps the LO path running on the held nodes at reltol 1e-5,
+       vntol 1 nV and abstol 1 fA, and its converged drift rate is added to the 100 us
+       leakage run.
+     - hold row; note on the hold with the LO running.
    * - The loop rings slowly once its start-up is out of the way.
      - serious
      - the lowpass is three sections of rising impedance, which lifts the phase margin

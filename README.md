@@ -28,45 +28,43 @@ pump whose idle current is steered to a replica node held at the loop voltage.
 ## Results
 
 The figures below come from the schematic (no layout is drawn yet), from `signoff sim` runs of
-one bench at one corner made on 2026-12-22 while the design was closed, unless the row says
-otherwise. The CI run of the same commit repeats them at every corner. The limits are the
+one bench at one corner made on 2026-12-22, unless the row says otherwise. The limits are the
 specification's, and open items with their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | see below | withheld | see below | loop bench |
+| Residual phase error, loop started near lock (deg) | +-1.0 | withheld | withheld | withheld | loop bench, see below |
 | Residual, typical, extracted core (deg) | +-0.5 | not built | | | needs the layout |
-| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.143 / +1.320 | | detector bench |
-| Correctable initial error, TEST low and high (deg) | >= 8 | 36.8 | | | range bench |
-| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 1.97, see below | | | acquire bench, whole macro and sequencer |
+| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.039 / +1.258 | | detector bench |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 42.0 | | range bench |
+| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.17 | | | acquire bench, whole macro and sequencer from a cold start |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
-| Hold drift over 100 us at 85 C (deg) | +-0.3 | | | 0.008 | hold bench |
-| Loop-block current in CAL (mA) | <= 2.0 | 0.606 | 0.595 | | loop bench, VDDA in CAL |
+| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0065 | 0.0031 | -0.0157 | hold bench, LO running through the hold (tt and slow_cold with a 270 ns LO run) |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.699 | | | loop bench, VDDA in CAL |
 | Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | | | stability bench |
-| Settling after en (us) | <= 0.5 | 0.554 | 0.496 | 0.710 | startup bench (missed) |
+| Settling after en (us) | <= 0.5 | 0.483 | 0.484 | 0.686 | startup bench (missed at fast_hot) |
 | Power-down current at 70 C (nA), stretch | <= 20 | | | 1049 | standby bench (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 
-The acquire run from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees of LO
-error, 11.1 degrees at baseband) entered the 1 degree band 1.97 us after the start of CAL and
-stayed in it, falling, to the end of its 2.9 us run (0.73, 0.45 and 0.27 degree in the last
-three cycles). The lock-time script asks for five cycles inside the band, so that run gave no
-figure. A 3.3 us run and the 2.2 to 2.8 us closed loops timed out at 110 minutes in the CI run
-of 2026-12-22 (144 minutes of wall time in all), so the committed acquire deck runs 1.7 us and
-the loop bench 9 CAL cycles, which keeps CI inside its time but cannot show lock or a settled
-residual. Both rows are pending until the whole macro runs faster. The loop bench at slow_cold, started 0.35 degree
-from the predicted lock point, ended at -0.01 degree, but the pump's start-up tail moved the
-lock point by +0.5 degree in the first 0.5 us of CAL, so its tail is no single decay and the
-bench withholds the residual. The tt figure of the loop-block current comes from a loop run
-made before the pump's start-up assist was added, in which the same start-up swung the phase
-to -12 degrees. At each lock point the loop bench's block runs give the LO at the mixer gates
-49.7 to 50.0 % high time and an I/Q gain imbalance under 0.02 dB (the note on the LO duty
-cycle has the sweep).
+The acquire run starts from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees
+of LO error, 11 degrees at baseband). The precharge brings C_F to vref in WARMUP, the lowpass
+and hold nodes follow it for the first 0.7 us of CAL, and the loop then takes the error from
++10 degrees into the 1 degree band 2.17 us after CAL began, where it stays to the end of the
+3.5 us run.
 
-The start-up row is missed because the pump's PMOS reference gate and cascode bias still
-settle on their reference diodes' tails after the start-up kicks stop. The power-down current
-at fast_hot is the leakage of the loop blocks at 70 C in the fast process; it is a stretch row
-and gates nothing.
+The loop bench withholds the residual. Every CAL starts with a step of the control voltages
+by the mean of the pump ripple on C_F, 1.3 degrees at tt, and the loop needs 25 to 32 cycles
+to take it below 0.05 degree, far more than CI can run at three corners (the note on the step
+at the start of CAL has the analysis and the run that showed it). In CI the bench runs its
+block runs at every corner, a two-cycle closed loop at tt for the supply current, and no
+closed loop at slow_cold and fast_hot. `make typ` runs tt for 28 cycles. At the lock point the
+block runs give the LO at the mixer gates 49.6 % high time and an I/Q gain imbalance of
+0.005 dB at tt (the note on the LO duty cycle has the sweep).
+
+The start-up row is missed at fast_hot, after three recorded attempts, because the DN sink
+holds the replica node low until the replica buffer forms and then lifts the pump's gate line
+gn, which settles on its diode's tail. The power-down current at fast_hot is the leakage of
+the loop blocks at 70 C in the fast process; it is a stretch row and gates nothing.
 
 ## Set-up
 

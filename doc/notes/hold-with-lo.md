@@ -10,7 +10,7 @@ The hold bench (`python3 benches/hold.py`) makes these runs at one corner.
 |---|---|---|
 | Two LO-path runs at vcp = vref ± 0.05 V | benches/lo_phase.sp | the slope of the phase against vcp, and from it the trim voltage for ±8 degrees |
 | LO-stopped hold, 104 us | benches/hold.sp | the tracked voltages, the hold step, HOLD and the leakage over 100 us after power-down |
-| LO-running hold, 270 ns | benches/hold_lo.sp | the drift rate of each hold node with the LO running |
+| LO-running hold, 170 ns | benches/hold_lo.sp | the drift rate of each hold node with the LO running |
 | Four LO-path runs | benches/lo_phase.sp | the phase at the tracked voltages and at the voltages 100 us after power-down, for each sign |
 
 In the LO-stopped run the loop core is started with track low, so that the boost capacitors of the track switches charge, and track closes at 300 ns as at the start of CAL. Track opens at 4 us, en falls 125 ns later, and the nodes are read 100 us after that. C_F is driven to vref minus the trim, so the loop core tracks the +8 and -8 degree trims, and a third copy reads ATEST.
@@ -44,7 +44,7 @@ The same rates with the LO stopped (-0.5 uV/us) are the settling of the hold pai
 
 ## Results
 
-Schematic figures, each from `signoff sim signoff/pigment_lock.toml hold --corner CORNER --samples 0` at 85 C. The hold step and leakage are those of the +8 degree case. The LO's part is the rate times 100.125 us.
+Schematic figures, each from `signoff sim signoff/pigment_lock.toml hold --corner CORNER --samples 0` at 85 C with the 270 ns LO-running run (the 170 ns run now in the bench is compared at fast_hot under CPU time below). The hold step and leakage are those of the +8 degree case. The LO's part is the rate times 100.125 us.
 
 | Corner | Hold step vci / vcq (mV) | Leakage over HOLD and 100 us, vci / vcq (mV) | LO rate vci / vcq (uV/us) | LO's part vci / vcq (mV) | drift_plus_deg | drift_minus_deg | drift_deg | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
@@ -56,4 +56,4 @@ The hold step is -0.9 to -2.3 mV on each node, alike on the two, so nearly all o
 
 ## CPU time
 
-The bench costs 7.7 to 8.2 CPU minutes a corner (user time of `/usr/bin/time` on the sign-off command above, one corner at a time, on a shared 8-core machine with other jobs running). At slow_cold the six LO-path runs took about 220 s, the LO-running run about 270 s and the 104 us LO-stopped run 7 s. The LO-running run is the part to shorten if the bench must get cheaper, since its rate is steady from 20 ns on.
+With a 270 ns LO-running run the bench cost 7.7 to 8.2 CPU minutes a corner (user time of `/usr/bin/time` on the sign-off command above, one corner at a time, on a shared 8-core machine with other jobs running). At slow_cold the six LO-path runs took about 220 s, the LO-running run about 270 s and the 104 us LO-stopped run 7 s. To keep CI within its time on a 2-core machine the LO-running run was then cut to 170 ns, fitted from 20 ns on as before. At fast_hot that run read 6.76 and 6.43 uV/us (against 6.78 and 6.99 at 270 ns), drift_deg -0.0157 (against -0.0178), and the bench took 6.6 CPU minutes.
