@@ -57,7 +57,11 @@ by the mean of the pump ripple on C_F, 1.3 degrees at tt, and the loop needs 25 
 to take it below 0.05 degree, far more than CI can run at three corners (the note on the step
 at the start of CAL has the analysis and the run that showed it). In CI the bench runs its
 block runs at every corner, a two-cycle closed loop at tt for the supply current, and no
-closed loop at slow_cold and fast_hot. `make typ` runs tt for 28 cycles. At the lock point the
+closed loop at slow_cold and fast_hot. The bench now presets C_F at the level between pulse
+pairs, and `make typ`'s 29-cycle run at tt then stayed within +-0.18 degree of lock for all
+of CAL (mean -0.09 degree over the last ten cycles), but with 0.1 degree rms of cycle-to-cycle
+scatter and no decay for the tail fit to confirm the loop gain against, so it too withheld
+the residual. At the lock point the
 block runs give the LO at the mixer gates 49.6 % high time and an I/Q gain imbalance of
 0.005 dB at tt (the note on the LO duty cycle has the sweep).
 
@@ -83,29 +87,31 @@ prints. While designing, `make sim BENCH=detector CORNER=tt` runs one bench at o
 
 Every deck that carries the LO path includes benches/numerics.sp (reltol 2e-3, trtol 3,
 xtrtol 3), and no deck sets device bypass. The LO-path block runs take a 2.5 ps maximum step,
-which reads within 0.02 degree of a run at reltol 1e-4 and trtol 1 at every corner; the
-numerics bench repeats that check in CI. The whole-macro decks keep a 50 ps step because the
-converged one costs three times the CPU; the note on numerics has the table and what that
-step costs in accuracy.
+which read within 0.02 degree of a run at reltol 1e-4 and trtol 1 at every corner (numerics
+bench, run with `signoff sim`; no row reads it, so CI does not repeat it). The whole-macro
+decks keep a 50 ps step because the converged one costs three times the CPU; the note on
+numerics has the table and what that step costs in accuracy. The LO in every bench comes
+from benches/lo_source.sp, whose tanh-shaped edges have no breakpoints.
 
-The whole macro runs at about 20 to 27 CPU minutes per simulated microsecond with the LO
-running (plan: 9 to 10), measured on a loaded 8-core machine; the note on the simulation rate
-has the probe.
+The whole macro runs at about 9 CPU minutes per simulated microsecond with the LO running,
+on an idle core of this 8-core machine (plan: 9 to 10), and at 11 to 12 with the other cores
+busy. The note on the simulation rate has the profile.
 
-| Bench | What runs | CPU time a run, in-session |
+| Bench | What runs in CI | CPU time a corner, in-session |
 |---|---|---|
-| acquire | whole macro and sequencer, 1.7 us | about 45 minutes (2.9 us took 77, 3.3 us timed out at 110 in CI) |
-| loop | detector, nine loop-core and LO-path block runs, the control path's step response, then the whole macro for 9 CAL cycles (1.96 us) | about 70 minutes |
-| range | detector, pump sweep, five loop-core and ten LO-path runs | about 20 minutes |
-| hold | six LO-path runs and a 104 us hold run | about 6 minutes |
-| numerics | three runs of the LO path | about 3 minutes |
-| detector | 30 mismatch samples at slow_cold | about 35 s a sample |
+| acquire | whole macro and sequencer from a cold start, 3.5 us, tt only | about 40 minutes |
+| loop | detector, three loop-core and three LO-path block runs; at tt the whole macro to 1.16 us (two CAL cycles) | about 15 minutes at tt, 4 elsewhere |
+| range | detector, pump sweep, five loop-core and four LO-path runs | about 5.5 minutes |
+| hold | six LO-path runs, a 170 ns LO-running hold run and a 104 us hold run | about 6.6 minutes |
+| detector | 30 mismatch samples at slow_cold | about 21 s a sample |
 | standby, startup, stability | short decks | under 2 minutes each |
 | sequencer | Icarus testbench | seconds |
+| margin, drive, numerics | block runs for the records above; no row reads them, so CI does not run them | 5 to 10 minutes |
 
-The whole CI runs the acquire bench and the three loop runs in parallel, so on 8 cores it
-takes about as long as the slowest of them. It does not fit CI's 120 minutes on a 2-core
-machine.
+CI had to fit 120 minutes on a 2-core machine, and a CI run of an earlier commit with longer
+closed loops did not. The loop bench therefore runs no closed loop where it cannot settle,
+except the short one at tt that gives the supply current, and the long loop records are
+make targets.
 
 ## Files
 

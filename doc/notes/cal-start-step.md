@@ -48,6 +48,24 @@ microsecond), so in CI the bench runs two CAL cycles, which still give the suppl
 and the first cycles, and withholds the residual. `make typ` runs the typical corner for up to
 32 cycles.
 
+## The long run at tt with the new preset
+
+`make typ`'s loop run (`PIGMENT_LOOP_MAX_CYCLES=32 signoff sim signoff/pigment_lock.toml loop
+--corner tt --samples 0`, schematic, 2026-12-22, 29 CAL cycles to 3.76 us) shows that the
+preset removes the step. The phase stayed between -0.18 and +0.18 degree through all of CAL,
+with no swing after track closed, and its mean over the last ten cycles was -0.09 degree.
+The per-cycle values scatter by about 0.1 degree rms and wander slowly (+0.16 at 1.84 us,
+-0.18 at 3.74 us). With no decay left in it, the tail fit found a gain of 0.005 per cycle
+against 0.117 from the block runs, extrapolated to -0.76 degree, and the bench withheld the
+residual, as it must when it cannot show the loop pulling towards lock.
+
+The scatter is larger than the pump ripple can explain, because the ripple repeats
+exactly in every cycle. Our working explanation, not yet tested, is the one the hold bench
+met on its floating nodes: at reltol 2e-3 and the default vntol and abstol, each LO edge
+leaves a small charge error on C_F between pump pulses, and a drift of 1 to 2 mV/us there
+needs about 0.1 to 0.2 degree of lock error for the pump to cancel it. A whole-macro run at
+the hold bench's tight tolerances would test it, at several times the CPU.
+
 ## What would remove it
 
 The step is a property of the design, not of the bench. A loop buffer that samples C_F in
