@@ -161,7 +161,8 @@ table. Where the covering run is not built yet, the row on the pending list says
      - loop bench at every corner.
    * - The README's run times are stale.
      - minor
-     - rates and CI wall time taken again from the recorded CI run.
+     - rates and CI wall time taken again from a clean-clone CI run held to two CPUs
+       (86 minutes); benches cut so that CI fits a 2-core machine.
      - README run-time table.
    * - The typical lock point is -0.27 degree and the mismatch spread leaves 0.11
        degree of margin.

@@ -27,23 +27,23 @@ pump whose idle current is steered to a replica node held at the loop voltage.
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `signoff sim` runs of
-one bench at one corner made on 2026-12-22, unless the row says otherwise. The limits are the
-specification's, and open items with their reasons are in `signoff/pending`.
+The figures below come from the schematic (no layout is drawn yet), from a clean-clone run of
+`.ci/run` on 2026-12-22 held to two CPUs of this machine, unless the row says otherwise. The
+limits are the specification's, and open items with their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Residual phase error, loop started near lock (deg) | +-1.0 | withheld | withheld | withheld | loop bench, see below |
 | Residual, typical, extracted core (deg) | +-0.5 | not built | | | needs the layout |
 | Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.039 / +1.258 | | detector bench |
-| Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 42.0 | | range bench |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 42.0 | 28.5 | range bench |
 | Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.17 | | | acquire bench, whole macro and sequencer from a cold start |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
-| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0065 | 0.0031 | -0.0157 | hold bench, LO running through the hold (tt and slow_cold with a 270 ns LO run) |
-| Loop-block current in CAL (mA) | <= 2.0 | 0.699 | | | loop bench, VDDA in CAL |
-| Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | | | stability bench |
+| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0029 | 0.0041 | -0.0157 | hold bench, LO running through the hold |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.700 | | | loop bench, VDDA in CAL |
+| Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | 62.6 | 57.4 | stability bench |
 | Settling after en (us) | <= 0.5 | 0.483 | 0.484 | 0.686 | startup bench (missed at fast_hot) |
-| Power-down current at 70 C (nA), stretch | <= 20 | | | 1049 | standby bench (stretch row missed) |
+| Power-down current at 70 C (nA), stretch | <= 20 | 86 | 7.1 | 1050 | standby bench (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 
 The acquire run starts from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees
@@ -76,7 +76,7 @@ The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the 
 command `signoff` must be installed; `.ci/run` installs the rest. Then:
 
     make typ     # acquire and loop at the typical corner, results in runs/typ (about 1.5 hours)
-    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1.5 hours on 8 cores)
+    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1.5 hours on 2 cores)
 
 Both install the Python packages of requirements.txt first. `signoff` is the project's
 sign-off tool and is required. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN`
@@ -108,10 +108,16 @@ busy. The note on the simulation rate has the profile.
 | sequencer | Icarus testbench | seconds |
 | margin, drive, numerics | block runs for the records above; no row reads them, so CI does not run them | 5 to 10 minutes |
 
-CI had to fit 120 minutes on a 2-core machine, and a CI run of an earlier commit with longer
+CI has to fit 120 minutes on a 2-core machine, and a CI run of an earlier commit with longer
 closed loops did not. The loop bench therefore runs no closed loop where it cannot settle,
 except the short one at tt that gives the supply current, and the long loop records are
-make targets.
+make targets. A clean-clone `.ci/run` of this design on 2026-12-22, held to two CPUs of this
+8-core machine with `taskset`, took 86 minutes of wall time and 126 CPU minutes: 72 minutes
+for the sign-off's rows, of which the acquire run alone took the last 38, and 14 minutes for
+the three planted faults, all caught. The sign-off starts the acquire run only after the
+loop, detector, range and hold benches, so the second CPU is idle for most of that run. On
+8 CPUs the acquire run would set the time, an estimated 50 minutes; no full CI was run on 8
+CPUs for this design.
 
 ## Files
 

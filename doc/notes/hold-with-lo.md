@@ -56,4 +56,4 @@ The hold step is -0.9 to -2.3 mV on each node, alike on the two, so nearly all o
 
 ## CPU time
 
-With a 270 ns LO-running run the bench cost 7.7 to 8.2 CPU minutes a corner (user time of `/usr/bin/time` on the sign-off command above, one corner at a time, on a shared 8-core machine with other jobs running). At slow_cold the six LO-path runs took about 220 s, the LO-running run about 270 s and the 104 us LO-stopped run 7 s. To keep CI within its time on a 2-core machine the LO-running run was then cut to 170 ns, fitted from 20 ns on as before. At fast_hot that run read 6.76 and 6.43 uV/us (against 6.78 and 6.99 at 270 ns), drift_deg -0.0157 (against -0.0178), and the bench took 6.6 CPU minutes.
+With a 270 ns LO-running run the bench cost 7.7 to 8.2 CPU minutes a corner (user time of `/usr/bin/time` on the sign-off command above, one corner at a time, on a shared 8-core machine with other jobs running). At slow_cold the six LO-path runs took about 220 s, the LO-running run about 270 s and the 104 us LO-stopped run 7 s. To keep CI within its time on a 2-core machine the LO-running run was then cut to 170 ns, fitted from 20 ns on as before. At fast_hot that run read 6.76 and 6.43 uV/us (against 6.78 and 6.99 at 270 ns), drift_deg -0.0157 (against -0.0178), and the bench took 6.6 CPU minutes. The clean-clone CI run of 2026-12-22 with the 170 ns run read drift_deg 0.0029, 0.0041 and -0.0157 at tt, slow_cold and fast_hot.
