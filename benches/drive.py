@@ -15,7 +15,6 @@ from benches.loop import LO_ERROR_DEG, predict  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
 
-
 def main():
     corner = blockrun.Corner()
     predicted = predict(corner)

@@ -238,5 +238,5 @@ Halving the bleeds lets the pb and pc kicks overshoot. Feeding pc from gn or ibs
 early but loads gn or the ibs line, so that the gn kick stops 6 to 20 mV short at tt and
 slow_cold and gn finishes on its diode. The 5/2 um device also left pc about 65 mV high at tt
 and 60 mV high at slow_cold, too little Vsd for MPRA and MPUA. The one variant that removed the
-fast_hot miss, pc from gn through 20/8 um, is the lead for the next attempt, if the gn kick
+fast_hot miss, pc from gn through 20/8 um, is the most promising change for the next attempt, if the gn kick
 can be retuned for the extra 1.4 pF on gn.
