@@ -1,7 +1,7 @@
 * quadrature LO for the benches: 0 to vddd, Q lagging I by 90 degrees plus lo_err
 * The deck sets lo_start and lo_err. Edges are tanh-shaped with 30 ps from 10 to 90 %, not
 * pulse corners: every pulse corner is a breakpoint, and at 16 of them per LO period they cost
-* the whole macro 14 % of its run time. Each phase is held low until a quarter period before
+* the whole macro 16 % of its run time. Each phase is held low until a quarter period before
 * its first rising midpoint, where the wave is within 0.1 mV of 0 V.
 .param lo_freq=2.4e9 lo_edge=30p
 .param lo_period={1/lo_freq} lo_sharp={2.1972246/(6.2831853*lo_freq*lo_edge)}
