@@ -60,13 +60,18 @@ CORNER ?= tt
 sim: netlist rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# acquisition and closed loop at the typical corner, recorded under runs/typ; the loop gets
-# the CAL cycles that its settling needs, more than CI affords
+# acquisition and closed loop at the typical corner, the same runs as CI's, side by side,
+# recorded under runs/typ with their per-cycle phases
 typ: deps netlist rtl
 	@mkdir -p runs/typ
-	@for bench in $(TYP_BENCHES); do \
-	  PIGMENT_LOOP_MAX_CYCLES=32 signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee runs/typ/$$bench.txt || exit 1; \
-	done
+	@pids=""; for bench in $(TYP_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/signoff/typ_$$bench \
+	    > runs/typ/$$bench.txt 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(TYP_BENCHES); do \
+	  cat runs/typ/$$bench.txt; \
+	  cp build/signoff/typ_$$bench/spec/$$bench/tt/$${bench}_phase.txt runs/typ/ || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

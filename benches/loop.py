@@ -4,10 +4,14 @@ Block runs at this corner predict the lock point: the loop core with vcp forced 
 held control voltages, the LO path run at those voltages gives the baseband phase, and
 the detector bench gives the phase at which the net pump charge is zero. The whole macro with its
 sequencer then starts a fixed offset away from that point, and the per-cycle phase of
-its baseband output is fitted. The figure is the settled value of the fit. No figure is
+its baseband output, from the fourth CAL cycle on, is fitted with the loop's second-order
+recurrence (measure/tailfit.py). The figure is the settled value of the fit. No figure is
 printed when the fit leaves more than 0.05 degree rms, when the transient left at the end
-exceeds 0.05 degree, or when the loop does not move towards lock at roughly the rate the
-block runs predict.
+exceeds 0.05 degree, or when the fitted loop gain is not within a factor of two of the one
+that the block runs predict.
+
+The closed loop runs at the corners named in PIGMENT_LOOP_CORNERS (default tt, which is what
+CI can afford); elsewhere the bench prints its block-run figures alone.
 """
 
 import math
@@ -22,8 +26,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import blockrun  # noqa: E402
 from benches.blockrun import BlockRunError  # noqa: E402
 from measure.bbphase import cycle_phase  # noqa: E402
-from measure.loop_margin import first_order_cycles  # noqa: E402
-from measure.tailfit import fit_tail  # noqa: E402
+from measure.tailfit import fit_loop_tail  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 LO_FREQUENCY = 2.4e9
@@ -34,12 +37,17 @@ LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
-CAL_CYCLES_SHORT = 2
-CAL_CYCLES_MAX = int(os.environ.get("PIGMENT_LOOP_MAX_CYCLES", "12"))
+# 24 CAL cycles: at tt the fit of the last 20 reads within 0.01 degree of the same fit of a
+# 29-cycle run (note on the step at the start of CAL)
+CAL_CYCLES = 24
 RIPPLE_MEAN_PER_GAIN_DEG = 360 / 32
-SUPPLY_CURRENT_CORNERS = ("tt",)
+CLOSED_LOOP_CORNERS = os.environ.get("PIGMENT_LOOP_CORNERS", "tt").split(",")
 CAL_START_ESTIMATE = 0.66e-6
-SKIP_CYCLES = 2
+# Maximum time step of the closed loop. At 50 ps the LO path alone gives per-cycle phases that
+# scatter by 0.1 degree rms at a fixed trim; at 5 ps by 0.003, within 0.004 of 2.5 ps (note on numerics).
+MAX_STEP = "5p"
+# the lowpass ladder's own transient after track closes is over by the fourth CAL cycle
+SKIP_CYCLES = 4
 RATE_RANGE = (0.5, 2.0)
 
 SPICE_LEVELS = ["lo_path.sp", "phase_detector.sp", "loop_core.sp", "sequencer_io.sp", "pigment_lock.sp"]
@@ -67,7 +75,7 @@ def closed_loop_deck(preset, stop, ripple_mean):
 .ic {conditions}
 .option num_threads=1 klu
 .include {blockrun.ROOT / 'benches' / 'numerics.sp'}
-.tran 20p {stop:.4e} 0 50p
+.tran 20p {stop:.4e} 0 {MAX_STEP}
 .control
 set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda)
@@ -117,14 +125,10 @@ def main():
 
     # Within each Ip-high half cycle C_F rises by I T / 4 C_F and falls back, so in CAL its
     # average sits ripple_mean above the level between pulses, 360/32 degrees per unit of
-    # loop gain (1.3 degree at tt). The loop buffer and lowpass pass that average on, and
-    # the pump is idle in WARMUP, so every CAL starts with that step. The run is sized for
-    # the step plus the preset offset; where CI cannot afford it, a short run still gives
-    # the supply current and the first cycles. benches/margin.py has the full dynamics.
-    needed = first_order_cycles(gain_model, PRESET_OFFSET_DEG + RIPPLE_MEAN_PER_GAIN_DEG * gain_model,
-                                MAX_REMAINING_DEG)
-    cycles = needed if needed <= CAL_CYCLES_MAX else CAL_CYCLES_SHORT
-    stop = CAL_START_ESTIMATE + (cycles + SKIP_CYCLES + 1) * CYCLE
+    # loop gain (1.3 degree at tt). The preset puts C_F at the level between pulses. In
+    # WARMUP, with the pump idle, the lowpass relaxes to that level, so the first CAL cycles
+    # dip by up to that much before the loop takes the rest out.
+    stop = CAL_START_ESTIMATE + (CAL_CYCLES + 1) * CYCLE
     print(f"control_slope_deg_per_v = {slope:.2f}")
     print(f"detector_lock_deg = {lock_phase:.4f}")
     print(f"vcp_lock_v = {predicted['vcp_lock']:.4f}")
@@ -136,13 +140,10 @@ def main():
     print(f"preset_offset_deg = {offset:.3f}")
     print(f"loop_gain_model = {gain_model:.4f}")
     print(f"ripple_mean_mv = {predicted['ripple_mean'] * 1e3:.3f}")
-    print(f"loop_settling_cycles = {needed}")
 
-    # A short run can give nothing but the supply current, which is judged at typical alone,
-    # so elsewhere it is not run, to keep CI within its time.
-    if needed > cycles and corner.name not in SUPPLY_CURRENT_CORNERS:
-        print(f"loop: the block runs need {needed} cycles to settle, more than the {CAL_CYCLES_MAX} "
-              "this run may take, so no closed loop is run at this corner", file=sys.stderr)
+    if corner.name not in CLOSED_LOOP_CORNERS:
+        print(f"loop: no closed loop at {corner.name}; PIGMENT_LOOP_CORNERS names "
+              f"{', '.join(CLOSED_LOOP_CORNERS)}", file=sys.stderr)
         return 0
 
     values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop, predicted["ripple_mean"]),
@@ -161,23 +162,19 @@ def main():
     print(f"last_phase_error_deg = {errors[-1]:.4f}")
     print(f"supply_current_ma = {-values['vdda_current'] * 1e3:.4f}")
 
-    # A run that cannot settle in the cycles it is given gets no fit. One whose tail is no
-    # single decay, that has not settled, or that does not move towards lock at the rate the
-    # block runs give prints no residual either, so the residual rows fail as not measured
-    # while the supply current above is still judged.
-    if needed > cycles:
-        print(f"loop: the block runs need {needed} cycles to settle, and this run can afford {cycles}",
-              file=sys.stderr)
-        return 0
-    fit = fit_tail(tail)
+    # A tail that the loop's recurrence does not describe, that has not settled, or whose
+    # loop gain is not that of the block runs prints no residual, so the residual rows fail
+    # as not measured while the supply current above is still judged.
+    fit = fit_loop_tail(tail)
     print(f"loop_gain_fit = {fit.gain_per_cycle:.4f}")
+    print(f"lowpass_pole_fit = {fit.lowpass_pole:.4f}")
     print(f"remaining_deg = {fit.remaining:.4f}")
     print(f"fit_rms_deg = {fit.rms:.4f}")
     print(f"fitted_phase_error_deg = {fit.settled:.4f}")
     print(f"prediction_error_deg = {fit.settled - lock_phase:.4f}")
     ratio = fit.gain_per_cycle / gain_model
     if fit.rms > MAX_FIT_RMS_DEG:
-        print(f"loop: the tail is no single decay (fit rms {fit.rms:.3f} deg)", file=sys.stderr)
+        print(f"loop: the loop's recurrence leaves {fit.rms:.3f} deg rms of the tail", file=sys.stderr)
     elif fit.remaining > MAX_REMAINING_DEG:
         print(f"loop: unsettled, {fit.remaining:.3f} deg of transient left", file=sys.stderr)
     elif not RATE_RANGE[0] <= ratio <= RATE_RANGE[1]:

@@ -62,9 +62,12 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - The loop bench read the phase before the loop had settled.
      - serious
      - the loop starts near the lock point predicted by its own block runs, every cycle's
-       phase is logged, the tail is fitted, and no residual is given with more than 0.05
-       degree of transient left or a fit that leaves more than 0.05 degree rms.
-     - pytest cases of the tail fit approaching from both sides; loop bench.
+       phase is logged, the tail is fitted with the loop's second-order recurrence, and no
+       residual is given with more than 0.05 degree of transient left, a fit that leaves
+       more than 0.05 degree rms, or a fitted loop gain more than a factor of two from the
+       block runs'.
+     - pytest cases of the tail fit (a known loop from both sides, an overshooting loop, a
+       doubled gain, noise, scatter without a decay, bad input); loop bench.
    * - Whole-circuit runs near 9 CPU minutes per simulated microsecond break a 30-minute
        time-out.
      - serious
@@ -131,9 +134,10 @@ table. Where the covering run is not built yet, the row on the pending list says
      - serious
      - one option set for every LO-path deck (reltol 2e-3, trtol 3, xtrtol 3), chosen
        by a convergence check at three corners, with a 2.5 ps maximum step in the block
-       runs. The whole-macro decks keep a 50 ps step, which CI can afford; this stays on
-       the pending list.
-     - numerics bench at every corner in CI; note on numerics; the loop bench prints the
+       runs. The loop bench's closed loop runs at a 5 ps step, where the per-cycle phase
+       is converged; the acquire deck keeps 50 ps, which stays on the pending list.
+     - numerics bench at every corner (run with signoff sim; no row reads it, so CI does
+       not run it); note on numerics; the loop bench prints the
        macro's phase in WARMUP against the block runs and its fitted lock point against
        the predicted one.
    * - An XSPICE element resets trtol to 1 and doubles the time points.

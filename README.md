@@ -33,8 +33,8 @@ limits are the specification's, and open items with their reasons are in `signof
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | withheld | withheld | withheld | loop bench, see below |
-| Residual, typical, extracted core (deg) | +-0.5 | not built | | | needs the layout |
+| Residual phase error, loop started near lock (deg) | +-1.0 | -0.071 | -0.055, not in CI | -0.026, not in CI | loop bench, see below |
+| Residual, typical, extracted core (deg) | +-0.5 | not built (schematic: -0.071) | | | needs the layout |
 | Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.039 / +1.258 | | detector bench |
 | Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 42.0 | 28.5 | range bench |
 | Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.17 | | | acquire bench, whole macro and sequencer from a cold start |
@@ -52,18 +52,19 @@ and hold nodes follow it for the first 0.7 us of CAL, and the loop then takes th
 +10 degrees into the 1 degree band 2.17 us after CAL began, where it stays to the end of the
 3.5 us run.
 
-The loop bench withholds the residual. Every CAL starts with a step of the control voltages
-by the mean of the pump ripple on C_F, 1.3 degrees at tt, and the loop needs 25 to 32 cycles
-to take it below 0.05 degree, far more than CI can run at three corners (the note on the step
-at the start of CAL has the analysis and the run that showed it). In CI the bench runs its
-block runs at every corner, a two-cycle closed loop at tt for the supply current, and no
-closed loop at slow_cold and fast_hot. The bench now presets C_F at the level between pulse
-pairs, and `make typ`'s 29-cycle run at tt then stayed within +-0.18 degree of lock for all
-of CAL (mean -0.09 degree over the last ten cycles), but with 0.1 degree rms of cycle-to-cycle
-scatter and no decay for the tail fit to confirm the loop gain against, so it too withheld
-the residual. At the lock point the
-block runs give the LO at the mixer gates 49.6 % high time and an I/Q gain imbalance of
-0.005 dB at tt (the note on the LO duty cycle has the sweep).
+The loop bench starts the whole macro and its sequencer a quarter of a degree from the lock
+point that its block runs predict, with C_F preset at the level between pump pulses, and
+fits the per-cycle phase of 24 CAL cycles, from the fourth on, with the loop's second-order
+recurrence (measure/tailfit.py). Every CAL starts with a dip of up to 0.75 degree, because in
+WARMUP the pump is idle and the lowpass relaxes to C_F's level between pulses, below its
+average in CAL (the note on the step at the start of CAL). At tt the fit settles at
+-0.071 degree with a loop gain of 0.120 per cycle against 0.117 from the block runs,
+0.012 degree of transient left and 0.0013 degree rms. CI runs the closed loop at tt
+alone; runs of the same bench outside CI (schematic, 2026-12-22, note on the step at the start
+of CAL) settled at -0.055 degree at slow_cold and -0.026 at fast_hot, so the residual stays on
+the pending list for those two corners. At the lock point the block runs give the LO at the
+mixer gates 49.6 % high time and an I/Q gain imbalance of 0.005 dB at tt (the note on the LO
+duty cycle has the sweep).
 
 The start-up row is missed at fast_hot, after three recorded attempts, because the DN sink
 holds the replica node low until the replica buffer forms and then lifts the pump's gate line
@@ -75,7 +76,7 @@ the loop blocks at 70 C in the fast process; it is a stretch row and gates nothi
 The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the sign-off
 command `signoff` must be installed; `.ci/run` installs the rest. Then:
 
-    make typ     # acquire and loop at the typical corner, results in runs/typ (about 1.5 hours)
+    make typ     # acquire and loop at the typical corner side by side, results in runs/typ (about 50 minutes)
     make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1.5 hours on 2 cores)
 
 Both install the Python packages of requirements.txt first. `signoff` is the project's
@@ -88,10 +89,11 @@ prints. While designing, `make sim BENCH=detector CORNER=tt` runs one bench at o
 Every deck that carries the LO path includes benches/numerics.sp (reltol 2e-3, trtol 3,
 xtrtol 3), and no deck sets device bypass. The LO-path block runs take a 2.5 ps maximum step,
 which read within 0.02 degree of a run at reltol 1e-4 and trtol 1 at every corner (numerics
-bench, run with `signoff sim`; no row reads it, so CI does not repeat it). The whole-macro
-decks keep a 50 ps step because the converged one costs three times the CPU; the note on
-numerics has the table and what that step costs in accuracy. The LO in every bench comes
-from benches/lo_source.sp, whose tanh-shaped edges have no breakpoints.
+bench, run with `signoff sim`; no row reads it, so CI does not repeat it). The loop bench's
+closed loop takes a 5 ps step: at 50 ps the per-cycle phase scattered by 0.1 degree rms, at
+5 ps by 0.003, within 0.004 degree of 2.5 ps, for 23 % more CPU. The acquire deck keeps 50 ps
+(pending). The note on numerics has the tables. The LO in every bench comes from
+benches/lo_source.sp, whose tanh-shaped edges have no breakpoints.
 
 The whole macro runs at about 9 CPU minutes per simulated microsecond with the LO running,
 on an idle core of this 8-core machine (plan: 9 to 10), and at 11 to 12 with the other cores
@@ -100,7 +102,7 @@ busy. The note on the simulation rate has the profile.
 | Bench | What runs in CI | CPU time a corner, in-session |
 |---|---|---|
 | acquire | whole macro and sequencer from a cold start, 3.5 us, tt only | about 40 minutes |
-| loop | detector, three loop-core and three LO-path block runs; at tt the whole macro to 1.16 us (two CAL cycles) | about 15 minutes at tt, 4 elsewhere |
+| loop | detector, three loop-core and three LO-path block runs; at tt the whole macro to 3.16 us (24 CAL cycles) at a 5 ps step | about 45 minutes at tt, 4 elsewhere |
 | range | detector, pump sweep, five loop-core and four LO-path runs | about 5.5 minutes |
 | hold | six LO-path runs, a 170 ns LO-running hold run and a 104 us hold run | about 6.6 minutes |
 | detector | 30 mismatch samples at slow_cold | about 21 s a sample |
@@ -109,15 +111,13 @@ busy. The note on the simulation rate has the profile.
 | margin, drive, numerics | block runs for the records above; no row reads them, so CI does not run them | 5 to 10 minutes |
 
 CI has to fit 120 minutes on a 2-core machine, and a CI run of an earlier commit with longer
-closed loops did not. The loop bench therefore runs no closed loop where it cannot settle,
-except the short one at tt that gives the supply current, and the long loop records are
-make targets. A clean-clone `.ci/run` of this design on 2026-12-22, held to two CPUs of this
-8-core machine with `taskset`, took 86 minutes of wall time and 126 CPU minutes: 72 minutes
-for the sign-off's rows, of which the acquire run alone took the last 38, and 14 minutes for
-the three planted faults, all caught. The sign-off starts the acquire run only after the
-loop, detector, range and hold benches, so the second CPU is idle for most of that run. On
-8 CPUs the acquire run would set the time, an estimated 50 minutes; no full CI was run on 8
-CPUs for this design.
+closed loops at every corner did not. The loop bench therefore runs its closed loop at tt
+alone, and the other corners' residuals are pending. A clean-clone `.ci/run` of an
+earlier commit, with a two-cycle closed loop at tt, took 86 minutes of wall time and 126 CPU
+minutes held to two CPUs of this 8-core machine with `taskset`, of which the acquire run
+alone took the last 38: the sign-off starts it only after the loop, detector, range and hold
+benches. The 24-cycle closed loop adds about 30 CPU minutes at tt; it runs beside the other
+benches, not after them.
 
 ## Files
 

@@ -39,36 +39,76 @@ adds to its lock time.
 
 ## What the bench does about it
 
-The loop bench now presets C_F at the level between pulses, the ripple mean below the
-average that its block runs predict, and the lowpass and hold nodes at the average, as in a
-settled CAL. What is left is the lowpass recharging by the ripple mean after WARMUP, in
-which the amplifiers see C_F without ripple. The bench sizes its run for the step plus its
-preset offset. CI cannot afford 28 cycles at three corners (about 9 CPU minutes per simulated
-microsecond), so in CI the bench runs two CAL cycles, which still give the supply current
-and the first cycles, and withholds the residual. `make typ` runs the typical corner for up to
-32 cycles.
+The loop bench presets C_F at the level between pulses, the ripple mean below the average
+that its block runs predict, and the lowpass and hold nodes at the average, as in a settled
+CAL. In WARMUP the pump is idle, so the lowpass relaxes to C_F's level while track is open;
+when track closes the hold nodes share that lower level and the phase dips, and the lowpass
+comes back up as the ripple returns. What the pump integrates during the dip the loop then
+takes out at its own rate.
 
-## The long run at tt with the new preset
+## The long run at tt at the 50 ps step
 
-`make typ`'s loop run (`PIGMENT_LOOP_MAX_CYCLES=32 signoff sim signoff/pigment_lock.toml loop
---corner tt --samples 0`, schematic, 2026-12-22, 29 CAL cycles to 3.76 us) shows that the
-preset removes the step. The phase stayed between -0.18 and +0.18 degree through all of CAL,
-with no swing after track closed, and its mean over the last ten cycles was -0.09 degree.
-The per-cycle values scatter by about 0.1 degree rms and wander slowly (+0.16 at 1.84 us,
--0.18 at 3.74 us). With no decay left in it, the tail fit found a gain of 0.005 per cycle
-against 0.117 from the block runs, extrapolated to -0.76 degree, and the bench withheld the
+`make typ`'s loop run (schematic, 2026-12-22, 29 CAL cycles to 3.76 us, at the whole-macro
+step of 50 ps) showed that the preset removes the step. The phase stayed between -0.18 and
++0.18 degree through all of CAL, and its mean over the last ten cycles was -0.09 degree.
+The per-cycle values scattered by about 0.1 degree rms and wandered slowly (+0.16 at
+1.84 us, -0.18 at 3.74 us). With no decay left in it, the single-exponential tail fit found
+a gain of 0.005 per cycle against 0.117 from the block runs, and the bench withheld the
 residual, as it must when it cannot show the loop pulling towards lock.
 
-The scatter is larger than the pump ripple can explain, because the ripple repeats
-exactly in every cycle. Our working explanation, not yet tested, is the one the hold bench
-met on its floating nodes: at reltol 2e-3 and the default vntol and abstol, each LO edge
-leaves a small charge error on C_F between pump pulses, and a drift of 1 to 2 mV/us there
-needs about 0.1 to 0.2 degree of lock error for the pump to cancel it. A whole-macro run at
-the hold bench's tight tolerances would test it, at several times the CPU.
+We first read the scatter as charge error on C_F at the whole-macro tolerances. The LO path
+alone at a fixed trim shows the same 0.1 degree rms from cycle to cycle at 50 ps and 0.003 at
+5 ps (note on numerics), so it was the time step, not C_F.
+
+## The runs at the 5 ps step
+
+At 5 ps the per-cycle phase is smooth. Runs of the loop bench with its closed loop at 5 ps
+(`signoff sim signoff/pigment_lock.toml loop --corner CORNER --samples 0`, schematic,
+2026-12-22, made with the bench's earlier run lengths of 29 CAL cycles at tt, 25 at slow_cold
+and 35 at fast_hot):
+
+| Time after CAL starts (us) | tt (deg) | slow_cold (deg) |
+|---|---|---|
+| last WARMUP cycle | +0.221 | +0.308 |
+| 0.17 | -0.542 | -0.251 |
+| 0.37 | -0.362 | -0.386 |
+| 0.77 | -0.073 | -0.317 |
+| 1.27 | -0.013 | -0.165 |
+| 1.77 | -0.032 | -0.061 |
+| 2.27 | -0.053 | -0.025 |
+| 2.67 | -0.061 | -0.025 (end) |
+| 3.07 | -0.067 (end) | |
+
+The dip is about 0.75 degree at tt and 0.7 at slow_cold below the last WARMUP cycle, and the loop then settles with a
+small overshoot, like the loop of the note on the loop phase margin with its 55 to 64 degrees.
+That tail is no single exponential, so the single-exponential fit, from the second CAL cycle
+on, read a gain of 0.058 per cycle at slow_cold against 0.143 and extrapolated to +0.15
+degree while the run itself ended at -0.025.
+
+The bench now fits the tail from the fourth CAL cycle with the loop's own second-order
+recurrence: an accumulator of gain g per cycle behind the lowpass, taken as one pole b per
+cycle (measure/tailfit.py). Over the same runs it gives:
+
+| Corner | Cycles fitted | Settled (deg) | g fitted | g, block runs | b | rms (deg) | Transient left (deg) |
+|---|---|---|---|---|---|---|---|
+| tt, first 24 CAL cycles | 20 | -0.076 | 0.111 | 0.117 | 0.678 | 0.0012 | 0.019 |
+| tt, all 29 CAL cycles | 24 | -0.069 | 0.126 | 0.117 | 0.673 | 0.0012 | 0.005 |
+| slow_cold, 25 CAL cycles | 21 | -0.055 | 0.156 | 0.143 | 0.799 | 0.0007 | 0.030 |
+| fast_hot, first 24 CAL cycles | 20 | -0.026 | 0.113 | 0.092 | 0.603 | 0.0001 | 0.018 |
+| fast_hot, all 35 CAL cycles | 31 | -0.027 | 0.112 | 0.092 | 0.602 | 0.0001 | 0.003 |
+
+Starting the fit one or two cycles later moves the settled value by up to 0.01 degree at tt,
+0.007 at slow_cold and 0.0004 at fast_hot. The detector's own lock points are -0.027 (tt),
+-0.029 (slow_cold) and -0.016 degree (fast_hot), so the loop settles within 0.05 degree of
+where the block runs put it. At fast_hot the phase dips to -0.485 degree, overshoots to
++0.089 and creeps back to -0.025 by the end of the 4.36 us run. The bench
+runs 24 CAL cycles, and CI runs its closed loop at tt alone: one at each of the other corners
+would add about 35 CPU minutes each.
 
 ## What would remove it
 
-The step is a property of the design, not of the bench. A loop buffer that samples C_F in
+The step is a property of the design, not of the bench, and it adds to the lock time of
+every calibration. A loop buffer that samples C_F in
 the quiet half of the cycle (Ip low) would pass on the level between pulses, with neither
 the step nor most of the ripple, at the cost of a switch on C_F whose charge injection must
 be checked against the lock point. A higher loop gain shortens the decay but makes the step

@@ -41,8 +41,8 @@ whole-macro step read -0.14 degree from the tight run.
 
 ## The whole-macro decks
 
-The acquire deck and the loop bench's closed-loop deck use the same options with a 50 ps
-maximum step. A 0.4 us probe of the whole macro with its sequencer at tt (LO running from
+The acquire deck and, until the runs of the next section, the loop bench's closed-loop deck
+use the same options with a 50 ps maximum step. A 0.4 us probe of the whole macro with its sequencer at tt (LO running from
 0.2 us) took 253 CPU seconds at 50 ps, 471 at 5 ps and 794 at 2.5 ps, so the converged step
 would make each whole-macro run three times longer than CI allows. At 50 ps the LO path
 alone read 0.36 to 0.80 degree from the reference at a fixed trim with the single-tap LO
@@ -54,5 +54,39 @@ I/Q phase error of the LO path, which the loop trims out: the residual is set by
 detector sees zero net charge, and the detector and the phase measurement read the same
 simulated baseband. It does move the baseband phase at a given trim away from the block runs,
 which is why the loop bench prints preset_phase_error_deg, the macro's phase in the last
-WARMUP cycles minus the block runs' phase at the same preset voltages. The whole-macro step
-stays open on the pending list until a converged whole-macro run fits the CI time.
+WARMUP cycles minus the block runs' phase at the same preset voltages. For the acquire deck
+the 50 ps step stays open on the pending list.
+
+## Cycle-to-cycle scatter at the whole-macro step
+
+A closed loop at tt at the 50 ps step (make typ, 29 CAL cycles) showed about 0.1 degree rms of
+scatter from one baseband cycle to the next, which hid the loop's decay from the tail fit. The
+LO path alone shows the same scatter. We ran copies of the preset block run of the loop bench
+at tt (lo_phase.sp at vcq 0.9483 V, 8 degrees of LO error, the schematic) with the transient
+lengthened to 3.05 us and the baseband written out, and took the phase of every baseband cycle
+after 0.3 us with measure/bbphase.py (28 cycles), on 2026-12-22:
+
+| Maximum step | Mean (deg) | rms over cycles (deg) | Spread (deg) | CPU (s) |
+|---|---|---|---|---|
+| 50 ps | 0.426 | 0.103 | 0.170 to 0.563 | 200 |
+| 10 ps | 0.340 | 0.074 | 0.166 to 0.417 | 199 |
+| 5 ps | 0.212 | 0.0028 | 0.207 to 0.217 | 213 |
+| 2.5 ps | 0.208 | 0.0018 | 0.206 to 0.213 | 380 |
+
+In a real circuit every cycle is the same, because the tone is exactly 241 LO periods per
+baseband cycle. The scatter is the timestep pattern sampling the 2.41 GHz tone differently in
+each cycle. At 5 ps it is gone and the mean is within 0.004 degree of the 2.5 ps run.
+
+The whole macro costs little more at 5 ps now that the LO has no breakpoints. Copies of the
+loop bench's closed-loop deck at tt run to 1.2 us took 561 CPU seconds at 50 ps and 691 at
+5 ps (23 % more); at 10 ps the same deck stopped at 52 ns with "timestep too small" at the LO
+input node loin, so 10 ps is not used. The 5 ps run's last WARMUP cycles read 0.206 to 0.221
+degree, against 0.217 from the block runs at the same preset; the 50 ps run read 0.217 to
+0.503.
+
+The loop bench's closed loop therefore runs at a 5 ps maximum step, and its per-cycle phases
+now scatter by about 0.001 degree about its fit (note on the step at the start of CAL). The
+acquire deck stays at 50 ps: its figure is the time at which the error enters a 1 degree
+band. Where it enters that band the error falls by about 0.3 degree a cycle, so the 50 ps
+step's few tenths of a degree of offset and scatter move the lock time by about one cycle,
+0.1 us against a limit of 5 us, and 5 ps would add about a fifth to the longest run in CI.
