@@ -76,9 +76,12 @@ def fit_loop_tail(values):
     # first guess: the recurrence fitted one step at a time, y[n+1] = k + a1 y[n] + a2 y[n-1]
     basis = np.column_stack((np.ones(len(values) - 2), values[1:-1], values[:-2]))
     (_, a1, a2), *_ = np.linalg.lstsq(basis, values[2:], rcond=None)
-    # then the whole trajectory: noise on y[n] biases the one-step fit, not this one
-    result = least_squares(lambda a: (lambda s, x: values - s - x)(*_projected(a[0], a[1], values)),
-                           [a1, a2], x_scale=0.1, xtol=1e-12, ftol=1e-12, max_nfev=400)
+    # then the whole trajectory, which noise on y[n] biases far less than the one-step fit
+    def misfit(coefficients):
+        settled, transient = _projected(coefficients[0], coefficients[1], values)
+        return values - settled - transient
+
+    result = least_squares(misfit, [a1, a2], x_scale=0.1, xtol=1e-12, ftol=1e-12, max_nfev=400)
     if not result.success:
         raise MeasurementError(f"the tail fit did not converge: {result.message}")
     a1, a2 = (float(value) for value in result.x)
