@@ -60,9 +60,11 @@ WARMUP the pump is idle and the lowpass relaxes to C_F's level between pulses, b
 average in CAL (the note on the step at the start of CAL). At tt the fit settles at
 -0.071 degree with a loop gain of 0.120 per cycle against 0.117 from the block runs,
 0.012 degree of transient left and 0.0013 degree rms. CI runs the closed loop at tt
-alone; runs of the same bench outside CI (schematic, 2026-12-22, note on the step at the start
-of CAL) settled at -0.055 degree at slow_cold and -0.026 at fast_hot, so the residual stays on
-the pending list for those two corners. At the lock point the block runs give the LO at the
+alone. Longer closed loops of the same bench at slow_cold and fast_hot outside CI
+(schematic, 2026-12-22, run while the bench still used its single-exponential fit, and fitted
+afterwards in the same way as at tt; the note on the step at the start of CAL has the table)
+settled at -0.055 and -0.026 degree, so the residual stays on the pending list for those two
+corners. At the lock point the block runs give the LO at the
 mixer gates 49.6 % high time and an I/Q gain imbalance of 0.005 dB at tt (the note on the LO
 duty cycle has the sweep).
 
