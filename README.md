@@ -79,7 +79,7 @@ The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the 
 command `signoff` must be installed; `.ci/run` installs the rest. Then:
 
     make typ     # acquire and loop at the typical corner side by side, results in runs/typ (about 50 minutes)
-    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1.5 hours on 2 cores)
+    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1 hour 45 minutes on 2 cores)
 
 Both install the Python packages of requirements.txt first. `signoff` is the project's
 sign-off tool and is required. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN`
@@ -114,12 +114,14 @@ busy. The note on the simulation rate has the profile.
 
 CI has to fit 120 minutes on a 2-core machine, and a CI run of an earlier commit with longer
 closed loops at every corner did not. The loop bench therefore runs its closed loop at tt
-alone, and the other corners' residuals are pending. A clean-clone `.ci/run` of an
-earlier commit, with a two-cycle closed loop at tt, took 86 minutes of wall time and 126 CPU
-minutes held to two CPUs of this 8-core machine with `taskset`, of which the acquire run
-alone took the last 38: the sign-off starts it only after the loop, detector, range and hold
-benches. The 24-cycle closed loop adds about 30 CPU minutes at tt; it runs beside the other
-benches, not after them.
+alone, and the other corners' residuals are pending. A clean-clone `.ci/run` of this
+design on 2026-12-22 (commit d3a4ccb), held to two CPUs of this 8-core machine with `taskset`,
+took 102 minutes of wall time and 156 CPU minutes: 86 minutes for the sign-off's rows and 16
+for the three planted faults, all caught. The 24-cycle closed loop at tt ran beside the
+detector, range and hold benches; the sign-off starts the acquire run only after those, so
+the acquire run's 38 minutes come last, with the second CPU mostly idle. That leaves 18
+minutes of margin under CI's 120 on a 2-core machine, so no bench may grow without another
+being cut. No full CI was run on 8 CPUs for this design.
 
 ## Files
 
