@@ -47,7 +47,11 @@ class LoopFit:
 
     @property
     def poles(self):
-        return np.roots([1.0, -self.a1, -self.a2])
+        return _poles(self.a1, self.a2)
+
+
+def _poles(a1, a2):
+    return np.roots([1.0, -a1, -a2])
 
 
 def _run(a1, a2, first, second, count):
@@ -92,7 +96,7 @@ def fit_loop_tail(values):
 
     # the largest transient from the last two fitted cycles on; a pole on or outside the unit
     # circle never settles
-    if np.max(np.abs(np.roots([1.0, -a1, -a2]))) >= 1.0:
+    if np.max(np.abs(_poles(a1, a2))) >= 1.0:
         remaining = float("inf")
     else:
         remaining = float(np.max(np.abs(_run(a1, a2, transient[-2], transient[-1], FORWARD_CYCLES)[1:])))
