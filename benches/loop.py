@@ -17,6 +17,7 @@ CI can afford); elsewhere the bench prints its block-run figures alone.
 import math
 import os
 import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -50,6 +51,7 @@ MAX_STEP = "5p"
 SKIP_CYCLES = 4
 RATE_RANGE = (0.5, 2.0)
 
+SEQUENCER_VVP = "build/rtl/sequencer.vvp"
 SPICE_LEVELS = ["lo_path.sp", "phase_detector.sp", "loop_core.sp", "sequencer_io.sp", "pigment_lock.sp"]
 PRESET_NODES = {"vcp": "vcp", "vq": "vq_v", "vi": "vi_v", "vci": "vci_v", "vcq": "vcq_v",
                 "xcore.xlowpass_i.mid": "li_v", "xcore.xlowpass_q.mid": "lq_v"}
@@ -64,8 +66,10 @@ def closed_loop_deck(preset, stop, ripple_mean):
     # loop buffer and lowpass pass on, as in a settled CAL
     start = dict(preset, vcp=preset["vcp"] - ripple_mean, vq_v=preset["vq_v"] - ripple_mean,
                  vi_v=preset["vi_v"] + ripple_mean)
-    # the levels go in as text, so that $ROOT in the sequencer's d_cosim model is expanded too
+    # The levels go in as text. ngspice lowercases the d_cosim model's path, so the sequencer
+    # is read from a lowercase copy in the run's own folder (see main).
     includes = "\n".join((blockrun.ROOT / "spice" / level).read_text() for level in SPICE_LEVELS)
+    includes = includes.replace(f"$ROOT/{SEQUENCER_VVP}", "./sequencer.vvp")
     conditions = " ".join(f"v(xdut.{node})={start[key]:.5f}" for node, key in PRESET_NODES.items())
     return f"""* loop: whole macro and sequencer started near the predicted lock point
 .param lo_err={LO_ERROR_DEG} test=0
@@ -146,6 +150,9 @@ def main():
               f"{', '.join(CLOSED_LOOP_CORNERS)}", file=sys.stderr)
         return 0
 
+    run_folder = corner.folder / "blocks" / "closed_loop"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(blockrun.ROOT / SEQUENCER_VVP, run_folder / "sequencer.vvp")
     values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop, predicted["ripple_mean"]),
                                   need=["t_cal", "vdda_current"])
     time, (in_phase, quadrature) = read_wrdata(folder / "loop_bb.txt", 2)
