@@ -147,7 +147,7 @@ table. Where the covering run is not built yet, the row on the pending list says
    * - A first calibration from an empty loop overshoots to -5.4 degrees.
      - critical
      - track closes together with the precharge of C_F in WARMUP, and stays open in
-       WARMUP on a recalibration.
+       WARMUP on a start from IDLE with C_F in the window.
      - acquire bench from a cold start at tt; sequencer testbench cases of both paths;
        the planted logic fault closes track for all of WARMUP.
    * - The pump's long-channel sources settle after WARMUP, so CAL starts with UP and
@@ -208,8 +208,10 @@ table. Where the covering run is not built yet, the row on the pending list says
      - hold row; note on the hold with the LO running.
    * - A recalibration does not start from the last trim.
      - serious
-     - open (make corners).
-     - pending list.
+     - a START from OFF precharges C_F and closes track in WARMUP, the defined start of a
+       first calibration.
+     - sequencer testbench (recalibration from OFF with C_F in the window); the
+       recalibration run of make corners is not made yet (pending list).
    * - The delay line slows one edge, so the LO duty cycle and the conversion gain
        move with the trim.
      - serious

@@ -1,11 +1,13 @@
 // Calibration sequencer of pigment-lock. A rising edge of START (synchronised by
 // two flops, acting from IDLE or OFF) powers the loop up for WARMUP, precharges the
-// loop capacitor to vref when the level detector finds it below the control window,
-// and checks that baseband edges arrive on Ip. During a precharge the track switches
-// close too, so that the hold capacitors start CAL at the loop's voltages; otherwise they
-// keep the previous trim until CAL. CAL runs the loop with the track switches closed, HOLD
-// opens them while the loop is still powered, and the loop powers down with DONE high.
-// Without a tone it returns to IDLE with NO_TONE high.
+// loop capacitor to vref when the level detector finds it below the control window or
+// when the start is a recalibration from OFF, and checks that baseband edges arrive on Ip.
+// C_F drifts in OFF, so a recalibration starts from the same defined point as a first
+// calibration. During a precharge the track switches close too, so that the hold
+// capacitors start CAL at the loop's voltages; otherwise they keep the previous trim
+// until CAL. CAL runs the loop with the track switches closed, HOLD opens them while the
+// loop is still powered, and the loop powers down with DONE high. Without a tone it
+// returns to IDLE with NO_TONE high.
 
 `timescale 1ns / 1ps
 
@@ -45,7 +47,7 @@ module sequencer #(
 
   // input synchronisers
   logic [1:0] start_sync, test_sync, ip_sync, low_sync;
-  logic precharge;
+  logic precharge, from_off;
   logic start_last, ip_last;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -79,6 +81,7 @@ module sequencer #(
       count <= '0;
       tone_edges <= '0;
       precharge <= 1'b0;
+      from_off <= 1'b0;
       done <= 1'b0;
       no_tone <= 1'b0;
     end else begin
@@ -89,6 +92,7 @@ module sequencer #(
             count <= '0;
             tone_edges <= '0;
             precharge <= 1'b0;
+            from_off <= (state == OFF);
             done <= 1'b0;
             no_tone <= 1'b0;
           end
@@ -97,7 +101,7 @@ module sequencer #(
         WARMUP: begin
           // the detector has had two clocks to power up and two to pass the synchroniser
           if (count == 8'(LOW_SAMPLE_CYCLE))
-            precharge <= low_sync[1];
+            precharge <= low_sync[1] | from_off;
           if (ip_rise && tone_edges != 2'd3)
             tone_edges <= tone_edges + 2'd1;
           if (count_end_warmup) begin

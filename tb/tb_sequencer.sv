@@ -35,7 +35,7 @@ module tb_sequencer;
   model_state_t m_state;
   int m_count, m_edges;
   bit [1:0] m_start_sync, m_test_sync, m_ip_sync, m_low_sync;
-  bit m_precharge;
+  bit m_precharge, m_from_off;
   bit m_start_last, m_ip_last;
   bit m_en, m_preset, m_pump, m_track, m_done, m_no_tone;
 
@@ -48,6 +48,7 @@ module tb_sequencer;
     m_ip_sync = 0;
     m_low_sync = 0;
     m_precharge = 0;
+    m_from_off = 0;
     m_start_last = 0;
     m_ip_last = 0;
     {m_en, m_preset, m_pump, m_track, m_done, m_no_tone} = '0;
@@ -74,11 +75,12 @@ module tb_sequencer;
           m_count = 0;
           m_edges = 0;
           m_precharge = 0;
+          m_from_off = state_before == M_OFF;
           m_done = 0;
           m_no_tone = 0;
         end
       M_WARMUP: begin
-        if (m_count == 3) m_precharge = m_low_sync[1];
+        if (m_count == 3) m_precharge = m_low_sync[1] || m_from_off;
         if (ip_rise) m_edges++;
         m_count++;
         if (m_count == WARMUP) begin
@@ -201,7 +203,7 @@ module tb_sequencer;
       $display("first calibration: track closed %0d times in WARMUP, expected once", warmup_tracks);
     end
 
-    // a recalibration with C_F in the window keeps the held trim until CAL
+    // a recalibration from OFF starts from the defined point even with C_F in the window
     cf_low = 1'b0;
     pulse_start();
     wait_clocks(WARMUP + CAL + HOLD + 10);
@@ -210,9 +212,9 @@ module tb_sequencer;
       $display("no DONE after a recalibration");
     end
     calibrations++;
-    if (warmup_tracks != 1) begin
+    if (warmup_tracks != 2) begin
       failures++;
-      $display("recalibration: track closed in WARMUP without a precharge");
+      $display("recalibration from OFF: track closed %0d times in WARMUP, expected twice", warmup_tracks);
     end
 
     tone_on = 1'b0;
@@ -223,6 +225,21 @@ module tb_sequencer;
       $display("no NO_TONE after a calibration without tone");
     end
     no_tone_runs++;
+
+    // from IDLE with C_F in the window the held trim stays until CAL
+    tone_on = 1'b1;
+    warmup_tracks = 0;
+    pulse_start();
+    wait_clocks(WARMUP + CAL + HOLD + 10);
+    if (!done) begin
+      failures++;
+      $display("no DONE after a start from IDLE");
+    end
+    calibrations++;
+    if (warmup_tracks != 0) begin
+      failures++;
+      $display("start from IDLE with C_F in the window: track closed in WARMUP without a precharge");
+    end
 
     for (int run = 0; run < 12; run++) begin
       // test changes only while idle

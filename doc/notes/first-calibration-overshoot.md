@@ -8,8 +8,9 @@ its full value (+11.1 degrees, 8 degrees of LO error) while the pump integrated 
 swung through zero to -5.4 degrees and was still -4.6 degrees at 2.43 us (run of 2026-12-21).
 
 The sequencer now closes track together with the precharge, so the hold capacitors charge to
-the loop's voltages in WARMUP. A recalibration, which finds C_F in the window, keeps track open
-until CAL, so that the hold capacitors keep the previous trim while the amplifiers settle.
+the loop's voltages in WARMUP. A start from IDLE that finds C_F in the window keeps track open
+until CAL, so that the hold capacitors keep the previous trim while the amplifiers settle. A
+recalibration from OFF precharges like a first calibration (note on the recalibration).
 
 Two runs of the acquire bench at tt on 2026-12-22 (schematic, `signoff sim
 signoff/pigment_lock.toml acquire --corner tt --samples 0`) show what else mattered:
