@@ -6,12 +6,14 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/pigment_lock.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all deps netlist rtl symbols test pytest signoff typ clean
+.PHONY: all deps netlist rtl layout symbols test pytest signoff typ corners clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_BENCHES := acquire loop
@@ -34,6 +36,14 @@ symbols:
 	  xschem -n -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' --command "make_symbol $$sch" $$sch || exit 1; \
 	done
 
+# drawn cells: one Magic script each, run in build/layout, which writes CELL.gds there
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "layout of $* wrote no GDS, see build/layout/$*.log"; exit 1; }
+
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
@@ -49,7 +59,7 @@ pytest: deps
 	python3 -m pytest -q
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -72,6 +82,31 @@ typ: deps netlist rtl
 	  cat runs/typ/$$bench.txt; \
 	  cp build/signoff/typ_$$bench/spec/$$bench/tt/$${bench}_phase.txt runs/typ/ || status=1; \
 	done; exit $$status
+
+# cold-start closed loops at +8 and -8 degrees of LO error at every corner and one at tt with
+# the calibration tone 6 dB weaker, the headroom sweep at slow_cold and the track switches at
+# every corner; NAME:BENCH:CORNER:SETTINGS, settings joined by +, one thread a run
+LOOP_CASES := tt_plus8:acquire:tt:lo_err=8 tt_minus8:acquire:tt:lo_err=-8 \
+  slow_cold_plus8:acquire:slow_cold:lo_err=8 slow_cold_minus8:acquire:slow_cold:lo_err=-8 \
+  fast_hot_plus8:acquire:fast_hot:lo_err=8 fast_hot_minus8:acquire:fast_hot:lo_err=-8 \
+  tt_weak_tone:acquire:tt:lo_err=8+rf_amp=0.15
+SWEEP_CASES := headroom_slow_cold:headroom:slow_cold: track_switch_tt:track_switch:tt: \
+  track_switch_slow_cold:track_switch:slow_cold: track_switch_fast_hot:track_switch:fast_hot:
+CORNER_TSTOP := 4.5u
+JOBS ?= $(shell nproc)
+
+corners: deps netlist rtl layout
+	@mkdir -p runs/corners
+	@printf '%s\n' $(LOOP_CASES) $(SWEEP_CASES) | xargs -P $(JOBS) -I{} bash -c \
+	  'IFS=: read -r name bench corner settings <<< "{}"; at=(); \
+	  if [ "$$bench" = acquire ]; then at=(--at tstop=$(CORNER_TSTOP)); fi; \
+	  for setting in $${settings//+/ }; do at+=(--at $$setting); done; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 "$${at[@]}" \
+	    --out build/corners/$$name > runs/corners/$$name.txt 2>&1; \
+	  for table in acquire_phase headroom; do \
+	    cp build/corners/$$name/spec/$$bench/*/$$table.txt runs/corners/$${name}_$$table.txt 2>/dev/null; \
+	  done; true'
+	python3 benches/corners_summary.py runs/corners $(foreach case,$(LOOP_CASES),$(firstword $(subst :, ,$(case))))
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * acquire: whole macro and sequencer from a +8 degree LO error, loop capacitor at 0 V
 * The I and Q mixers share the RF node, so the error at baseband is about 1.34 times larger.
-.param lo_err=8 test=0
+.param lo_err=8 test=0 tstop=3.5u
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/lo_path.sp
 .include $ROOT/spice/phase_detector.sp
@@ -14,7 +14,7 @@
 
 .option num_threads=1 klu
 .include $ROOT/benches/numerics.sp
-.tran 20p 3.5u 0 50p
+.tran 20p {tstop} 0 50p
 
 .control
 set num_threads=1

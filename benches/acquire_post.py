@@ -7,8 +7,12 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure.bbphase import cycle_phase  # noqa: E402
-from measure.locktime import lock_time  # noqa: E402
+from measure.locktime import lock_time, settled_error  # noqa: E402
 from measure.waveform import MeasurementError, read_figures, read_wrdata  # noqa: E402
+
+
+# cycles averaged for the settled error, the last 0.8 us of the run
+SETTLED_CYCLES = 8
 
 
 def main():
@@ -28,6 +32,9 @@ def main():
             raise MeasurementError("no baseband cycle after the start of CAL")
         print(f"initial_error_deg = {after[0]:.3f}")
         print(f"final_error_deg = {errors[-1]:.3f}")
+        settled, scatter = settled_error(after, SETTLED_CYCLES)
+        print(f"settled_error_deg = {settled:.3f}")
+        print(f"settled_rms_deg = {scatter:.3f}")
         print(f"lock_time_us = {lock_time(times, errors, cal_start) * 1e6:.4f}")
     except MeasurementError as error:
         print(f"acquire: {error}", file=sys.stderr)

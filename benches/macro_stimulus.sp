@@ -1,6 +1,6 @@
 * whole-macro testbench: sources through 50 ohm with real edges, next-stage loads
 
-.param lo_start=200n
+.param lo_start=200n rf_amp=0.3
 
 * supplies
 Vdda VDDA 0 {vdd}
@@ -15,8 +15,8 @@ Rloqp loqp_s LOQP 50
 Rloqn loqn_s LOQN 50
 
 * calibration tone above the LO
-Vrfp rfp_s 0 sin(0.3 0.3 2.41e9 0 0 0)
-Vrfn rfn_s 0 sin(0.3 0.3 2.41e9 0 0 180)
+Vrfp rfp_s 0 sin(0.3 {rf_amp} 2.41e9 0 0 0)
+Vrfn rfn_s 0 sin(0.3 {rf_amp} 2.41e9 0 0 180)
 Rrfp rfp_s RFP 50
 Rrfn rfn_s RFN 50
 

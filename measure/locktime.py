@@ -35,3 +35,17 @@ def lock_time(times, errors, start, band=1.0, hold_cycles=5):
         raise MeasurementError(f"still moving through the band: {slope:+.3f} deg per cycle "
                                f"reaches {projected:.2f} deg within {hold_cycles} cycles")
     return float(times[entry] - start)
+
+
+def settled_error(errors, cycles=8):
+    """Mean and rms scatter of the last cycles, the settled error of a locked run."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles < 2:
+        raise MeasurementError("cycles must be at least 2")
+    if errors.size < cycles:
+        raise MeasurementError(f"{errors.size} cycles, {cycles} needed for the settled error")
+    tail = errors[-cycles:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasurementError("non-finite phase in the last cycles")
+    mean = float(np.mean(tail))
+    return mean, float(np.sqrt(np.mean((tail - mean) ** 2)))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.locktime import lock_time
+from measure.locktime import lock_time, settled_error
 from measure.waveform import MeasurementError
 
 
@@ -62,3 +62,22 @@ def test_last_cycle_outside_fails():
 def test_empty_input_fails():
     with pytest.raises(MeasurementError):
         lock_time([], [], 0.0)
+
+
+def test_settled_error_takes_the_last_cycles():
+    errors = np.concatenate((np.full(10, 5.0), [0.3, 0.1, 0.3, 0.1]))
+    mean, rms = settled_error(errors, cycles=4)
+    assert mean == pytest.approx(0.2)
+    assert rms == pytest.approx(0.1)
+
+
+def test_settled_error_keeps_the_sign():
+    mean, _ = settled_error([4.0, -0.4, -0.6, -0.4, -0.6], cycles=4)
+    assert mean == pytest.approx(-0.5)
+
+
+def test_settled_error_needs_enough_finite_cycles():
+    with pytest.raises(MeasurementError):
+        settled_error([0.1, 0.2, 0.3], cycles=8)
+    with pytest.raises(MeasurementError):
+        settled_error([0.1, np.nan, 0.3, 0.2], cycles=4)

@@ -1,0 +1,69 @@
+"""Table of the make corners closed loops, from the lines that signoff sim printed for each."""
+
+import pathlib
+import re
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from measure.waveform import MeasurementError  # noqa: E402
+
+FIGURES = ("initial_error_deg", "lock_time_us", "settled_error_deg", "settled_rms_deg")
+RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<rest>.*)$")
+FIGURE = re.compile(r"^(\w+)=([-+0-9.eE]+|nan|inf)$")
+
+
+def read_case(path):
+    """Figures of one run, or the reason it gave none."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing {path}")
+    for line in path.read_text().splitlines():
+        match = RESULT_LINE.match(line.strip())
+        if not match:
+            continue
+        rest = match["rest"]
+        parts = [part.strip() for part in rest.split(", ")]
+        pairs = [FIGURE.match(part) for part in parts]
+        at = match["at"].strip()
+        if all(pairs):
+            figures = {pair[1]: float(pair[2]) for pair in pairs}
+            return {"corner": match["corner"], "at": at, "figures": figures, "miss": ""}
+        return {"corner": match["corner"], "at": at, "figures": {}, "miss": rest}
+    raise MeasurementError(f"{path}: no result line")
+
+
+def table(cases):
+    rows = ["| Case | Corner | Settings | " + " | ".join(FIGURES) + " | Outcome |",
+            "|---" * (len(FIGURES) + 4) + "|"]
+    for name, case in cases:
+        values = [f"{case['figures'][key]:.3f}" if key in case["figures"] else "" for key in FIGURES]
+        outcome = case["miss"] or ("locked" if "lock_time_us" in case["figures"] else "no lock time")
+        rows.append(f"| {name} | {case['corner']} | {case['at']} | " + " | ".join(values)
+                    + f" | {outcome} |")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: corners_summary.py FOLDER CASE ...", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(argv[0])
+    try:
+        cases = [(name, read_case(folder / f"{name}.txt")) for name in argv[1:]]
+    except MeasurementError as error:
+        print(f"corners_summary: {error}", file=sys.stderr)
+        return 1
+    stamp = time.strftime("%Y-%m-%d")
+    text = (f"# Closed loops of make corners, {stamp}\n\n"
+            "Schematic unless the configuration gives a layout key; acquire deck at its 50 ps "
+            "maximum step, so the settled error carries about 0.1 degree rms of numerical "
+            "scatter (note on numerics).\n\n" + table(cases))
+    (folder / "summary.md").write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

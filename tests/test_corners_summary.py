@@ -1,0 +1,37 @@
+import pytest
+
+from benches.corners_summary import read_case, table
+from measure.waveform import MeasurementError
+
+
+def write(tmp_path, text):
+    path = tmp_path / "case.txt"
+    path.write_text(text)
+    return path
+
+
+def test_reads_the_figures_of_a_run(tmp_path):
+    path = write(tmp_path, "starting\nacquire slow_cold lo_err=-8.0: initial_error_deg=-10.9, "
+                           "final_error_deg=0.21, settled_error_deg=0.18, settled_rms_deg=0.09, "
+                           "lock_time_us=2.61, t_cal_us=0.6\nNot a sign-off.\n")
+    case = read_case(path)
+    assert case["corner"] == "slow_cold"
+    assert case["at"] == "lo_err=-8.0"
+    assert case["figures"]["lock_time_us"] == pytest.approx(2.61)
+    assert case["figures"]["initial_error_deg"] == pytest.approx(-10.9)
+    assert case["miss"] == ""
+
+
+def test_a_run_without_figures_is_a_miss(tmp_path):
+    path = write(tmp_path, "acquire fast_hot lo_err=8.0: the command of bench acquire exited with 1\n")
+    case = read_case(path)
+    assert case["figures"] == {}
+    assert "exited with 1" in case["miss"]
+    assert "exited with 1" in table([("fast_hot_plus", case)])
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_case(tmp_path / "absent.txt")
+    with pytest.raises(MeasurementError):
+        read_case(write(tmp_path, "ngspice stopped\n"))
