@@ -27,15 +27,8 @@ xrisolate vpre vfollow VSS sky130_fd_pr__res_high_po W=1 L=15
 * C_F, 6 pF
 xcf vcp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=4 m=4
 
-* wire loads, estimated
-cw_ip ip_limited VSS 10f
-cw_qp qp VSS 10f
-cw_qn qn VSS 10f
-cw_up up VSS 5f
-cw_upb upb VSS 5f
-cw_dn dn VSS 5f
-cw_dnb dnb VSS 5f
-cw_vrep vrep VSS 20f
+* Estimated wire loads stay only on nets that reach undrawn parts (C_F, the loop buffer's
+* level, the isolating resistor); the drawn cells carry their own extracted wiring.
 cw_vcp vcp VSS 20f
 cw_vpre vpre VSS 10f
 .ends
