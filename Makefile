@@ -106,7 +106,8 @@ corners: deps netlist rtl layout
 	  for table in acquire_phase headroom; do \
 	    cp build/corners/$$name/spec/$$bench/*/$$table.txt runs/corners/$${name}_$$table.txt 2>/dev/null; \
 	  done; true'
-	python3 benches/corners_summary.py runs/corners $(foreach case,$(LOOP_CASES),$(firstword $(subst :, ,$(case))))
+	python3 benches/corners_summary.py runs/corners $(foreach case,$(LOOP_CASES),$(firstword $(subst :, ,$(case)))) \
+	  -- $(foreach case,$(SWEEP_CASES),$(firstword $(subst :, ,$(case))))
 
 clean:
 	rm -rf build

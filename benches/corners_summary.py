@@ -45,21 +45,41 @@ def table(cases):
     return "\n".join(rows) + "\n"
 
 
+def sweep_lines(cases):
+    lines = []
+    for name, case in cases:
+        if case["miss"]:
+            lines.append(f"- {name} ({case['corner']}): {case['miss']}")
+        else:
+            figures = ", ".join(f"{key} = {value:g}" for key, value in case["figures"].items()
+                                if not key.startswith("switch_") or key == "switch_max_kohm")
+            lines.append(f"- {name} ({case['corner']}): {figures}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     if len(argv) < 2:
-        print("usage: corners_summary.py FOLDER CASE ...", file=sys.stderr)
+        print("usage: corners_summary.py FOLDER LOOP_CASE ... [-- SWEEP_CASE ...]", file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[0])
+    names = argv[1:]
+    loops, sweeps = (names[:names.index("--")], names[names.index("--") + 1:]) if "--" in names \
+        else (names, [])
     try:
-        cases = [(name, read_case(folder / f"{name}.txt")) for name in argv[1:]]
+        cases = [(name, read_case(folder / f"{name}.txt")) for name in loops]
+        swept = [(name, read_case(folder / f"{name}.txt")) for name in sweeps]
     except MeasurementError as error:
         print(f"corners_summary: {error}", file=sys.stderr)
         return 1
     stamp = time.strftime("%Y-%m-%d")
-    text = (f"# Closed loops of make corners, {stamp}\n\n"
-            "Schematic unless the configuration gives a layout key; acquire deck at its 50 ps "
-            "maximum step, so the settled error carries about 0.1 degree rms of numerical "
-            "scatter (note on numerics).\n\n" + table(cases))
+    text = (f"# make corners, {stamp}\n\n"
+            "Closed loops of the acquire deck from a cold start, with the drawn cells extracted "
+            "and the rest from the schematic, at the deck's 50 ps maximum step, so the settled "
+            "error carries about 0.1 degree rms of numerical scatter (note on numerics).\n\n"
+            + table(cases))
+    if swept:
+        text += ("\nSweeps (each run's folder under build/corners, tables beside this file):\n\n"
+                 + sweep_lines(swept))
     (folder / "summary.md").write_text(text)
     print(text)
     return 0

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.corners_summary import read_case, table
+from benches.corners_summary import read_case, sweep_lines, table
 from measure.waveform import MeasurementError
 
 
@@ -35,3 +35,12 @@ def test_missing_or_garbled_input_fails(tmp_path):
         read_case(tmp_path / "absent.txt")
     with pytest.raises(MeasurementError):
         read_case(write(tmp_path, "ngspice stopped\n"))
+
+
+def test_sweep_lines_keep_the_worst_switch_and_list_misses(tmp_path):
+    done = read_case(write(tmp_path, "track_switch tt: switch_i_kohm_at_85=0.738, switch_max_kohm=0.795\n"))
+    text = sweep_lines([("track_switch_tt", done)])
+    assert "switch_max_kohm = 0.795" in text
+    assert "at_85" not in text
+    failed = read_case(write(tmp_path, "headroom slow_cold: the command of bench headroom exited with 1\n"))
+    assert "exited with 1" in sweep_lines([("headroom_slow_cold", failed)])

@@ -73,6 +73,34 @@ holds the replica node low until the replica buffer forms and then lifts the pum
 gn, which settles on its diode's tail. The power-down current at fast_hot is the leakage of
 the loop blocks at 70 C in the fast process; it is a stretch row and gates nothing.
 
+## Layout
+
+The phase detector and the charge pump are drawn: limiter, detector_gates, charge_pump and
+buffer_amp, one Magic script a cell in layout/, placed by hand from the kit's device
+generators (`make layout` writes build/layout/CELL.gds). Each cell has a configuration of its
+own, signoff/CELL.toml, whose `signoff run` checks drc (the kit's KLayout deck and Magic's full
+rules), lvs (Magic and netgen), the extracted capacitance, and one row on the cell alone at the
+three corners on the extracted netlist. The main configuration simulates the four cells from
+their extracted netlists in every bench, and the estimated wire loads on the nets between
+them are gone. The level above the cells (phase_detector) is not drawn, so the routes between
+the cells are not in the simulation.
+
+| Cell | Area (um²) | Wiring (fF) | Matching | Row on the cell alone | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| limiter | 3419 | 269 | input pair ABBA over BAAB with dummies, loads as a quad, guard rings | offset sigma <= 1.5 mV, 30 samples at tt | 1.480 | (1.507) | (1.449) |
+| detector_gates | 1472 | 234 | UP and DN paths mirrored about one axis, Ip on the axis | UP minus DN pulse width, +-30 ps | 17.2 | 27.5 | 15.1 |
+| charge_pump | 28038 | 2800 | UP source and reference, DN sink, reference and copy common-centroid with dummies; steering pairs mirrored; guard rings | I_UP/I_DN mismatch at vref, +-0.5 % | -0.038 | -0.144 | -0.026 |
+| buffer_amp | 2569 | 171 | input pair and mirror ABBA with dummies, guard rings | phase margin as the loop buffer, >= 45 deg | 68.2 | 68.4 | 68.9 |
+
+The figures are from `signoff run signoff/CELL.toml` of each cell on 2026-12-23, extracted;
+the limiter's sigma at slow_cold and fast_hot, in parentheses, comes from `signoff sim` runs of
+30 samples, since the sign-off draws mismatch at tt only. Two figures sit close to their
+limits. The limiter's offset read 1.56 mV in a 100-sample run at tt (note on the limiter
+layout). The detector gates miss their pulse-skew budget on the schematic at slow_cold
+(34.3 ps) and meet it drawn; a mirrored variant that met it everywhere moved the detector's
+lock point by +0.19 degree at tt and was not kept (note on the detector gates). The layout
+plots are in doc/layout/ (`doc/layout_png.py`, through KLayout's Python module).
+
 ## Set-up
 
 The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the sign-off
@@ -130,8 +158,9 @@ being cut. No full CI was run on 8 CPUs for this design.
 | xschem/ | leaf cells with their symbols (symbols come from `make symbols`) |
 | spice/ | lo_path, phase_detector, loop_core, sequencer_io and the macro core pigment_lock |
 | benches/ | ngspice decks and the command benches (loop, range, hold) with their block runs |
+| layout/ | Magic scripts of the drawn cells |
 | rtl/, tb/ | the sequencer and its self-checking Icarus testbench |
 | measure/ | measurement scripts; their tests are in tests/ |
-| signoff/ | the sign-off configuration, the locked limits copy, the open items |
+| signoff/ | the sign-off configurations (the macro's and one a drawn cell), the locked limits copy, the open items |
 | tests/faults/ | deliberate test bugs that the sign-off plants in a copy |
 | doc/ | design review and notes on design failures |
