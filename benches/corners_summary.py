@@ -11,7 +11,10 @@ from measure.waveform import MeasurementError  # noqa: E402
 
 FIGURES = ("initial_error_deg", "lock_time_us", "settled_error_deg", "settled_rms_deg")
 RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<rest>.*)$")
-FIGURE = re.compile(r"^(\w+)=([-+0-9.eE]+|nan|inf)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(\w+)=({NUMBER}|nan|inf)$")
+# a figure measured more than once in one run is printed as its lowest..highest value
+SPREAD = re.compile(rf"^\w+={NUMBER}\.\.{NUMBER}$")
 
 
 def read_case(path):
@@ -24,7 +27,7 @@ def read_case(path):
         if not match:
             continue
         rest = match["rest"]
-        parts = [part.strip() for part in rest.split(", ")]
+        parts = [part.strip() for part in rest.split(", ") if not SPREAD.match(part.strip())]
         pairs = [FIGURE.match(part) for part in parts]
         at = match["at"].strip()
         if all(pairs):

@@ -44,3 +44,11 @@ def test_sweep_lines_keep_the_worst_switch_and_list_misses(tmp_path):
     assert "at_85" not in text
     failed = read_case(write(tmp_path, "headroom slow_cold: the command of bench headroom exited with 1\n"))
     assert "exited with 1" in sweep_lines([("headroom_slow_cold", failed)])
+
+
+def test_spread_figures_are_left_out_and_garbled_ones_are_a_miss(tmp_path):
+    case = read_case(write(tmp_path, "track_switch tt: di_before=-3.1e-09..-2.5e-09, switch_max_kohm=0.795\n"))
+    assert case["figures"] == {"switch_max_kohm": pytest.approx(0.795)}
+    garbled = read_case(write(tmp_path, "acquire tt: lock_time_us=2.0.7, settled_error_deg=0.1\n"))
+    assert garbled["figures"] == {}
+    assert "2.0.7" in garbled["miss"]
