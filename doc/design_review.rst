@@ -20,7 +20,7 @@ table. Where the covering run is not built yet, the row on the pending list says
      - vref at 1.05 V, control window 0.85 to 1.25 V, NMOS-input amplifiers, wide-swing
        cascode pump, K of at least 90 deg/V and C_F of 6 pF.
      - range bench through the real amplifiers at every corner; the headroom sweep of
-       make corners is pending.
+       make corners at slow_cold (runs/corners).
    * - With the baseband common mode at 0.45 V a long PMOS limiter pair has no headroom
        at 1.62 V, so the detector is dead at slow_cold.
      - critical
@@ -38,7 +38,7 @@ table. Where the covering run is not built yet, the row on the pending list says
      - serious
      - bootstrapped NMOS track switches.
      - loop bench at slow_cold; hold bench at 85 C; the switch-resistance sweep of make
-       corners is pending.
+       corners (0.73 to 0.84 kOhm across the window at every corner).
    * - ATEST is dead after power-down, because bias and vref turned off with en.
      - serious
      - bias and vref on while en or test_en, readout_amp on while test_en, standby
@@ -48,7 +48,8 @@ table. Where the covering run is not built yet, the row on the pending list says
        4.5 degrees of lock error at its end.
      - serious
      - the window ends where I_UP/I_DN has moved 1 % from its value at vref.
-     - range bench; closed-loop runs at +-8 degrees in make corners are pending.
+     - range bench; cold-start closed loops at +-8 degrees at every corner in make
+       corners.
    * - With TEST high a part with +8 degrees of its own error needs 13 degrees of trim.
      - serious
      - delay-line range of +-14 degrees at the weakest corner; the tester calibrates
@@ -178,7 +179,7 @@ table. Where the covering run is not built yet, the row on the pending list says
      - reading
      - the trim is taken under the tone's level and source impedance, which the
        datasheet must state.
-     - make corners run at another tone level (pending).
+     - make corners run with the tone 6 dB weaker at tt (runs/corners).
    * - A lock time is read from a run that swings through the band at its end.
      - minor
      - the band must hold for the last five cycles and the line through them must stay

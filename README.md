@@ -101,6 +101,30 @@ layout). The detector gates miss their pulse-skew budget on the schematic at slo
 lock point by +0.19 degree at tt and was not kept (note on the detector gates). The layout
 plots are in doc/layout/ (`doc/layout_png.py`, through KLayout's Python module).
 
+## Corners
+
+`make corners` runs the longer records in parallel, one thread a run, and writes them under
+runs/corners with a summary (summary.md, from benches/corners_summary.py). The runs of
+2026-12-23 (commit 50a705e, drawn cells extracted, the rest from the schematic) took about 70
+minutes on this 8-core machine.
+
+| Run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Lock time from a cold start, +8 degrees of LO error (us) | 2.07 | 2.36 | 2.18 |
+| Lock time from a cold start, -8 degrees (us) | 1.07 | 2.46 | 1.88 |
+| Settled error after lock, +8 / -8 degrees (deg) | -0.17 / -0.35 | -0.49 / -0.27 | +0.08 / -0.39 |
+| Lock time with the tone 6 dB weaker, +8 degrees (us) | 2.07 | | |
+| Track-switch resistance, most across 0.85 to 1.25 V (kOhm) | 0.79 | 0.81 | 0.84 |
+
+The closed loops are the acquire deck at its 50 ps maximum step, where the per-cycle phase
+scatters by about 0.1 degree rms and reads about 0.14 degree low at tt (note on numerics), so
+the settled errors are the mean of the last eight cycles with that scatter on them; the loop
+bench's 5 ps runs give the residual. Every run locked within 2.5 us of the start of CAL,
+against the 5 us of the lock-time limit.
+The headroom sweep at slow_cold (vcp from 0.76 to 1.24 V) keeps the loop buffer within
+7.8 mV of vcp, the inverting amplifier within 1.2 mV, and I_UP/I_DN within 0.03 % of its value
+at vref. The recalibration run and make mc are not built yet (pending).
+
 ## Set-up
 
 The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the sign-off
