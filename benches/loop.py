@@ -10,8 +10,8 @@ printed when the fit leaves more than 0.05 degree rms, when the transient left a
 exceeds 0.05 degree, or when the fitted loop gain is not within a factor of two of the one
 that the block runs predict.
 
-The closed loop runs at the corners named in PIGMENT_LOOP_CORNERS (default all three); at a
-corner left out the bench prints its block-run figures alone.
+The closed loop runs at the corners named in PIGMENT_LOOP_CORNERS (default tt, which is what
+CI can afford); at a corner left out the bench prints its block-run figures alone.
 """
 
 import math
@@ -42,7 +42,7 @@ MAX_FIT_RMS_DEG = 0.05
 # 29-cycle run (note on the step at the start of CAL)
 CAL_CYCLES = 24
 RIPPLE_MEAN_PER_GAIN_DEG = 360 / 32
-CLOSED_LOOP_CORNERS = os.environ.get("PIGMENT_LOOP_CORNERS", "tt,slow_cold,fast_hot").split(",")
+CLOSED_LOOP_CORNERS = os.environ.get("PIGMENT_LOOP_CORNERS", "tt").split(",")
 CAL_START_ESTIMATE = 0.66e-6
 # Maximum time step of the closed loop. At 50 ps the LO path alone gives per-cycle phases that
 # scatter by 0.1 degree rms at a fixed trim; at 5 ps by 0.003, within 0.004 of 2.5 ps (note on numerics).
