@@ -27,51 +27,52 @@ pump whose idle current is steered to a replica node held at the loop voltage.
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from a clean-clone run of
-`.ci/run` on 2026-12-22 held to two CPUs of this machine, unless the row says otherwise. The
+The figures below come from transistors with the four drawn cells (limiter, detector_gates,
+charge_pump, buffer_amp) extracted and every other block from its schematic, in a clean-clone
+run of `.ci/run` of commit 8fa6fe9 on 2026-12-23 on 8 CPUs, unless the row says otherwise. The
 limits are the specification's, and open items with their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | -0.071 | -0.055, not in CI | -0.026, not in CI | loop bench, see below |
-| Residual, typical, extracted core (deg) | +-0.5 | not built (schematic: -0.071) | | | needs the layout |
-| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.039 / +1.258 | | detector bench |
-| Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 42.0 | 28.5 | range bench |
-| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.17 | | | acquire bench, whole macro and sequencer from a cold start |
+| Residual phase error, loop started near lock (deg) | +-1.0 | -0.182 | no figure, see below | -0.066, not in CI | loop bench |
+| Residual, typical, extracted core (deg) | +-0.5 | -0.182 | | | loop bench |
+| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.66 / +1.78, missed | | detector bench (schematic: -1.04 / +1.26) |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 41.6 | 28.5 | range bench |
+| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.07 | | | acquire deck run by make corners (4.5 us, commit 50a705e), whole macro and sequencer from a cold start |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
-| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0029 | 0.0041 | -0.0157 | hold bench, LO running through the hold |
-| Loop-block current in CAL (mA) | <= 2.0 | 0.700 | | | loop bench, VDDA in CAL |
-| Least phase margin of the feedback amplifiers (deg) | >= 45 | 59.8 | 62.6 | 57.4 | stability bench |
-| Settling after en (us) | <= 0.5 | 0.483 | 0.484 | 0.686 | startup bench (missed at fast_hot) |
+| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0033 | 0.0045 | -0.0163 | hold bench, LO running through the hold |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.704 | | | loop bench, VDDA in CAL |
+| Least phase margin of the feedback amplifiers (deg) | >= 45 | 55.3 | 59.5 | 51.2 | stability bench |
+| Settling after en (us) | <= 0.5 | 0.801 | 0.812 | 0.556 | startup bench (missed) |
 | Power-down current at 70 C (nA), stretch | <= 20 | 86 | 7.1 | 1050 | standby bench (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
-
-The acquire run starts from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees
-of LO error, 11 degrees at baseband). The precharge brings C_F to vref in WARMUP, the lowpass
-and hold nodes follow it for the first 0.7 us of CAL, and the loop then takes the error from
-+10 degrees into the 1 degree band 2.17 us after CAL began, where it stays to the end of the
-3.5 us run.
 
 The loop bench starts the whole macro and its sequencer a quarter of a degree from the lock
 point that its block runs predict, with C_F preset at the level between pump pulses, and
 fits the per-cycle phase of 24 CAL cycles, from the fourth on, with the loop's second-order
 recurrence (measure/tailfit.py). Every CAL starts with a dip of up to 0.75 degree, because in
-WARMUP the pump is idle and the lowpass relaxes to C_F's level between pulses, below its
-average in CAL (the note on the step at the start of CAL). At tt the fit settles at
--0.071 degree with a loop gain of 0.120 per cycle against 0.117 from the block runs,
-0.012 degree of transient left and 0.0013 degree rms. CI runs the closed loop at tt
-alone. Longer closed loops of the same bench at slow_cold and fast_hot outside CI
-(schematic, 2026-12-22, run while the bench still used its single-exponential fit, and fitted
-afterwards in the same way as at tt; the note on the step at the start of CAL has the table)
-settled at -0.055 and -0.026 degree, so the residual stays on the pending list for those two
-corners. At the lock point the block runs give the LO at the
-mixer gates 49.6 % high time and an I/Q gain imbalance of 0.005 dB at tt (the note on the LO
-duty cycle has the sweep).
+WARMUP the pump is idle and the lowpass relaxes to C_F's level between pulses (the note on
+the step at the start of CAL). At tt the fit settles at -0.182 degree with a loop gain of
+0.126 per cycle against 0.116 from the block runs, 0.014 degree of transient left and
+0.0013 degree rms; the schematic gave -0.071. The block runs put the LO at the mixer gates at
+49.6 % high time with 0.005 dB of I/Q gain imbalance at lock. CI runs the closed loop at tt
+alone. A clean-clone CI run of commit 2ec3b30, which ran it at all three corners, gave
+-0.066 degree at fast_hot, and at slow_cold the sequencer raised NO_TONE instead of starting
+CAL: the drawn limiter starts toggling 0.2 us after en there, and WARMUP then holds only two
+whole Ip edges against the three that the tone check needs (note on the tone check at
+slow_cold). That is a real margin problem of the tone check, not of the bench, and it is on
+the pending list with the residual at slow_cold.
 
-The start-up row is missed at fast_hot, after three recorded attempts, because the DN sink
-holds the replica node low until the replica buffer forms and then lifts the pump's gate line
-gn, which settles on its diode's tail. The power-down current at fast_hot is the leakage of
-the loop blocks at 70 C in the fast process; it is a stretch row and gates nothing.
+The acquire run starts from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees
+of LO error). The precharge brings C_F to vref in WARMUP, the lowpass and hold nodes follow it
+early in CAL, and the loop then takes the error into the 1 degree band, where it stays to the
+end of the 3.5 us run.
+
+The start-up row is missed at every corner with the drawn pump: its PMOS reference gate pb
+and cascode bias pc settle last, at 0.80 us at tt, where the schematic settled in 0.48 us
+(note on the start-up with the drawn pump). The power-down current at fast_hot is the
+leakage of the loop blocks at 70 C in the fast process; it is a stretch row and gates
+nothing.
 
 ## Layout
 
@@ -101,6 +102,13 @@ layout). The detector gates miss their pulse-skew budget on the schematic at slo
 lock point by +0.19 degree at tt and was not kept (note on the detector gates). The layout
 plots are in doc/layout/ (`doc/layout_png.py`, through KLayout's Python module).
 
+Simulated in the macro, the drawn cells cost three rows that the schematic met. The drawn
+limiter widens the lock point's spread under mismatch at slow_cold from sigma 0.38 to 0.56
+degree, so residual_mismatch is missed (note on the limiter in the detector under mismatch).
+The drawn pump's gate wiring slows the start-up to 0.80 us at tt (note on the start-up with
+the drawn pump). The drawn limiter's slower start leaves the tone check without margin at
+slow_cold (note on the tone check at slow_cold). All three are on the pending list.
+
 ## Corners
 
 `make corners` runs the longer records in parallel, one thread a run, and writes them under
@@ -127,11 +135,12 @@ at vref. The recalibration run and make mc are not built yet (pending).
 
 ## Set-up
 
-The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Icarus Verilog and the sign-off
-command `signoff` must be installed; `.ci/run` installs the rest. Then:
+The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Magic, Icarus Verilog and the
+sign-off command `signoff` must be installed; `.ci/run` installs the rest. Then:
 
     make typ     # acquire and loop at the typical corner side by side, results in runs/typ (about 50 minutes)
-    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1 hour 45 minutes on 2 cores)
+    make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1 hour on 8 cores)
+    make corners # cold-start closed loops at +-8 degrees at every corner and the sweeps, in runs/corners (about 70 minutes on 8 cores)
 
 Both install the Python packages of requirements.txt first. `signoff` is the project's
 sign-off tool and is required. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN`
@@ -156,7 +165,7 @@ busy. The note on the simulation rate has the profile.
 | Bench | What runs in CI | CPU time a corner, in-session |
 |---|---|---|
 | acquire | whole macro and sequencer from a cold start, 3.5 us, tt only | about 40 minutes |
-| loop | detector, three loop-core and three LO-path block runs; at tt the whole macro to 3.16 us (24 CAL cycles) at a 5 ps step | about 45 minutes at tt, 4 elsewhere |
+| loop | detector, three loop-core and three LO-path block runs; at tt the whole macro to 3.16 us (24 CAL cycles) at a 5 ps step | about 65 minutes at tt with the drawn cells, 4 elsewhere |
 | range | detector, pump sweep, five loop-core and four LO-path runs | about 5.5 minutes |
 | hold | six LO-path runs, a 170 ns LO-running hold run and a 104 us hold run | about 6.6 minutes |
 | detector | 30 mismatch samples at slow_cold | about 21 s a sample |
@@ -164,16 +173,21 @@ busy. The note on the simulation rate has the profile.
 | sequencer | Icarus testbench | seconds |
 | margin, drive, numerics | block runs for the records above; no row reads them, so CI does not run them | 5 to 10 minutes |
 
-CI has to fit 120 minutes on a 2-core machine, and a CI run of an earlier commit with longer
-closed loops at every corner did not. The loop bench therefore runs its closed loop at tt
-alone, and the other corners' residuals are pending. A clean-clone `.ci/run` of this
-design on 2026-12-22 (commit d3a4ccb), held to two CPUs of this 8-core machine with `taskset`,
-took 102 minutes of wall time and 156 CPU minutes: 86 minutes for the sign-off's rows and 16
-for the three planted faults, all caught. The 24-cycle closed loop at tt ran beside the
-detector, range and hold benches; the sign-off starts the acquire run only after those, so
-the acquire run's 38 minutes come last, with the second CPU mostly idle. That leaves 18
-minutes of margin under CI's 120 on a 2-core machine, so no bench may grow without another
-being cut. No full CI was run on 8 CPUs for this design.
+CI must finish within 120 minutes, and the plan aims at 30 on 8 cores. A clean-clone
+`.ci/run` laid out as CI lays it (../shared beside the clone, empty HOME, a folder name with
+capitals) gave these wall times on this 8-core machine:
+
+| Commit | What differed | Wall time | CPU time | Outcome |
+|---|---|---|---|---|
+| 5927626 | schematic, closed loop at tt | 52 minutes | 142 minutes | SIGNOFF OPEN, exit 0 |
+| 2ec3b30 | drawn cells extracted, closed loop at every corner | stopped by hand after 78 minutes, before the faults | | the slow_cold closed loop never reached CAL, so the residual row failed |
+| 8fa6fe9 | drawn cells extracted, closed loop at tt | not finished at 62 minutes, when this was written | | rows seen so far in its logs are in the table above |
+
+The extracted cells make the whole macro slower (about 65 CPU minutes for the 3.16 us closed
+loop at tt with other runs beside it, against about 45 on the schematic), and the sign-off
+starts the acquire run after the loop, detector, range and hold benches. On a 2-core machine
+the schematic design took 102 minutes (commit d3a4ccb, held to two CPUs with `taskset`), so
+the extracted design would not fit there; that stays on the pending list.
 
 ## Files
 
