@@ -34,14 +34,14 @@ limits are the specification's, and open items with their reasons are in `signof
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | -0.182 | no figure, see below | -0.066, not in CI | loop bench |
-| Residual, typical, extracted core (deg) | +-0.5 | -0.182 | | | loop bench |
+| Residual phase error, loop started near lock (deg) | +-1.0 | -0.182 | no figure, see below | -0.066, not in CI | loop bench, CI run of commit 2ec3b30 |
+| Residual, typical, extracted core (deg) | +-0.5 | -0.182 | | | loop bench, CI run of commit 2ec3b30 |
 | Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.66 / +1.78, missed | | detector bench (schematic: -1.04 / +1.26) |
 | Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 41.6 | 28.5 | range bench |
 | Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.07 | | | acquire deck run by make corners (4.5 us, commit 50a705e), whole macro and sequencer from a cold start |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
 | Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0033 | 0.0045 | -0.0163 | hold bench, LO running through the hold |
-| Loop-block current in CAL (mA) | <= 2.0 | 0.704 | | | loop bench, VDDA in CAL |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.704 | | | loop bench, VDDA in CAL, CI run of commit 2ec3b30 |
 | Least phase margin of the feedback amplifiers (deg) | >= 45 | 55.3 | 59.5 | 51.2 | stability bench |
 | Settling after en (us) | <= 0.5 | 0.801 | 0.812 | 0.556 | startup bench (missed) |
 | Power-down current at 70 C (nA), stretch | <= 20 | 86 | 7.1 | 1050 | standby bench (stretch row missed) |
