@@ -181,7 +181,7 @@ capitals) gave these wall times on this 8-core machine:
 |---|---|---|---|---|
 | 5927626 | schematic, closed loop at tt | 52 minutes | 142 minutes | SIGNOFF OPEN, exit 0 |
 | 2ec3b30 | drawn cells extracted, closed loop at every corner | stopped by hand after 78 minutes, before the faults | | the slow_cold closed loop never reached CAL, so the residual row failed |
-| 8fa6fe9 | drawn cells extracted, closed loop at tt | not finished at 62 minutes, when this was written | | rows seen so far in its logs are in the table above |
+| 8fa6fe9 | drawn cells extracted, closed loop at tt | not finished at 74 minutes, when this was written | | rows seen so far in its logs are in the table above |
 
 The extracted cells make the whole macro slower (about 65 CPU minutes for the 3.16 us closed
 loop at tt with other runs beside it, against about 45 on the schematic), and the sign-off
