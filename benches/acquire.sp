@@ -18,12 +18,22 @@
 
 .control
 set num_threads=1
-save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda)
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda) v(clk) v(xdut.ip) v(xdut.en)
 run
 meas tran t_cal WHEN v(xdut.pump)=0.9 RISE=1
 let bb_i = v(bbip) - v(bbin)
 let bb_q = v(bbqp) - v(bbqn)
 wrdata acquire_bb.txt bb_i bb_q
+
+* clock, Ip and en to the end of WARMUP, for the tone check's edge count
+let sel = time le 0.76u
+let n_end = mean(sel) * length(sel) - 1
+let t_w = time[0, n_end]
+let clk_w = v(clk)[0, n_end]
+let ip_w = v(xdut.ip)[0, n_end]
+let en_w = v(xdut.en)[0, n_end]
+setscale t_w
+wrdata tone_check.txt clk_w ip_w en_w
 let t_cal_us = t_cal * 1e6
 echo "t_cal_us = $&t_cal_us"
 .endc

@@ -8,6 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure.bbphase import cycle_phase  # noqa: E402
 from measure.locktime import lock_time, settled_error  # noqa: E402
+from measure.tonecheck import MIN_TONE_EDGES, counted_edges  # noqa: E402
 from measure.waveform import MeasurementError, read_figures, read_wrdata  # noqa: E402
 
 
@@ -18,6 +19,11 @@ SETTLED_CYCLES = 8
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        tone_time, (clock, ip, enable) = read_wrdata(folder / "tone_check.txt", 3)
+        edges = counted_edges(tone_time, clock, ip, enable, float(os.environ["SIGNOFF_VDD"]))
+        print(f"tone_check_edges = {edges}")
+        print(f"tone_check_margin = {edges - MIN_TONE_EDGES}")
+
         cal_start_us = read_figures(folder / "run.log").get("t_cal_us")
         if cal_start_us is None:
             raise MeasurementError("run.log has no t_cal_us: CAL never started")
@@ -36,7 +42,7 @@ def main():
         print(f"settled_error_deg = {settled:.3f}")
         print(f"settled_rms_deg = {scatter:.3f}")
         print(f"lock_time_us = {lock_time(times, errors, cal_start) * 1e6:.4f}")
-    except MeasurementError as error:
+    except (MeasurementError, KeyError, ValueError) as error:
         print(f"acquire: {error}", file=sys.stderr)
         return 1
     return 0

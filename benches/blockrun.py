@@ -100,18 +100,24 @@ def core_nodes(corner, vcp, tag, test=0):
     return nodes
 
 
-def control_phase(corner, vcp, tag, lo_err=0, test=0):
+def control_phase(corner, vcp, tag, lo_err=0, test=0, cf_level=None):
     """Baseband phase error with vcp forced, and the loop nodes it gives.
 
     The loop nodes come from the real loop buffer, inverting amplifier, lowpass and track
     switches with the pump idle; the LO path then runs with its gates at the held voltages.
+    With cf_level the LO path also drives the detector and pump of the macro, whose C_F
+    starts at that level, and the run gives the step of C_F per pump cycle as well.
     """
     nodes = core_nodes(corner, vcp, tag, test)
-    phase, _ = run(corner, f"lo_{tag}", deck("lo_phase.sp"),
-                   {"vcp": f"{nodes['vcq_v']:.6f}",
-                    "vref": f"{(nodes['vci_v'] + nodes['vcq_v']) / 2:.6f}",
-                    "lo_err": lo_err, "test": test},
-                   need=["bb_phase_deg"])
+    params = {"vcp": f"{nodes['vcq_v']:.6f}", "vref": f"{(nodes['vci_v'] + nodes['vcq_v']) / 2:.6f}",
+              "lo_err": lo_err, "test": test}
+    if cf_level is None:
+        phase, _ = run(corner, f"lo_{tag}", deck("lo_phase.sp"), params, need=["bb_phase_deg"])
+    else:
+        params["vcf"] = f"{cf_level:.6f}"
+        phase, _ = run(corner, f"lo_{tag}", deck("lo_detector.sp"), params,
+                       need=["bb_phase_deg", "cf_step_mv"])
+        nodes["cf_step_mv"] = phase["cf_step_mv"]
     nodes["phase_deg"] = phase["bb_phase_deg"]
     nodes["vcp"] = vcp
     nodes.update({name: value for name, value in phase.items() if name.startswith(LO_FIGURES)})

@@ -28,6 +28,7 @@ from benches import blockrun  # noqa: E402
 from benches.blockrun import BlockRunError  # noqa: E402
 from measure.bbphase import cycle_phase  # noqa: E402
 from measure.tailfit import fit_loop_tail  # noqa: E402
+from measure.tonecheck import MIN_TONE_EDGES, counted_edges  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 LO_FREQUENCY = 2.4e9
@@ -51,17 +52,28 @@ MAX_STEP = "5p"
 SKIP_CYCLES = 4
 RATE_RANGE = (0.5, 2.0)
 
+# clock, Ip and en up to the end of WARMUP, for the tone check's edge count
+TONE_CHECK_WRITE = f"""let sel = time le {CAL_START_ESTIMATE + 0.1e-6:.4e}
+let n_end = mean(sel) * length(sel) - 1
+let t_w = time[0, n_end]
+let clk_w = v(clk)[0, n_end]
+let ip_w = v(xdut.ip)[0, n_end]
+let en_w = v(xdut.en)[0, n_end]
+setscale t_w
+wrdata tone_check.txt clk_w ip_w en_w"""
+
 SEQUENCER_VVP = "build/rtl/sequencer.vvp"
 SPICE_LEVELS = ["lo_path.sp", "phase_detector.sp", "loop_core.sp", "sequencer_io.sp", "pigment_lock.sp"]
 PRESET_NODES = {"vcp": "vcp", "vq": "vq_v", "vi": "vi_v", "vci": "vci_v", "vcq": "vcq_v",
                 "xcore.xlowpass_i.mid": "li_v", "xcore.xlowpass_q.mid": "lq_v"}
 
 
-def path_phase(corner, vcp, tag):
-    return blockrun.control_phase(corner, vcp, tag, lo_err=LO_ERROR_DEG)
+def path_phase(corner, vcp, tag, cf_level=None):
+    return blockrun.control_phase(corner, vcp, tag, lo_err=LO_ERROR_DEG, cf_level=cf_level)
 
 
 def closed_loop_deck(preset, stop, ripple_mean):
+    """The deck of the closed loop, as text."""
     # C_F starts at the level between pulse pairs, ripple_mean below the average that the
     # loop buffer and lowpass pass on, as in a settled CAL
     start = dict(preset, vcp=preset["vcp"] - ripple_mean, vq_v=preset["vq_v"] - ripple_mean,
@@ -82,13 +94,14 @@ def closed_loop_deck(preset, stop, ripple_mean):
 .tran 20p {stop:.4e} 0 {MAX_STEP}
 .control
 set num_threads=1
-save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda)
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.pump) v(xdut.vcp) i(vdda) v(clk) v(xdut.ip) v(xdut.en)
 run
 meas tran t_cal WHEN v(xdut.pump)=0.9 RISE=1
 meas tran vdda_current AVG i(vdda) FROM={CAL_START_ESTIMATE + 0.1e-6:.4e} TO={stop:.4e}
 let bb_i = v(bbip) - v(bbin)
 let bb_q = v(bbqp) - v(bbqn)
 wrdata loop_bb.txt bb_i bb_q
+{TONE_CHECK_WRITE}
 .endc
 .end
 """
@@ -112,11 +125,24 @@ def predict(corner):
         raise MeasurementError(f"control path slope {slope:.1f} deg/V has the wrong sign")
     vcp_lock = first["vcp"] + (lock_phase - first["phase_deg"]) / slope
 
-    # The preset point, a quarter of a degree from lock, also gives the LO figures at lock.
-    preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
-    return {"lock_phase": lock_phase, "slope": slope, "vcp_lock": vcp_lock, "preset": preset,
-            "gain": slope * charge_per_degree / LOOP_CAPACITANCE,
-            "ripple_mean": charge_per_degree * RIPPLE_MEAN_PER_GAIN_DEG / LOOP_CAPACITANCE}
+    # The detector bench drives the limiters with sines and holds vcp, so it only estimates the
+    # lock point. The LO path then drives the macro's own detector and pump, with C_F free, a
+    # quarter of a degree to either side of that estimate, and the lock point is where C_F's
+    # step per cycle is zero. The first of these runs is the closed loop's preset point and
+    # gives the LO figures at lock.
+    ripple_mean = charge_per_degree * RIPPLE_MEAN_PER_GAIN_DEG / LOOP_CAPACITANCE
+    offset_v = PRESET_OFFSET_DEG / slope
+    preset = path_phase(corner, vcp_lock + offset_v, "preset", vcp_lock + offset_v - ripple_mean)
+    other = path_phase(corner, vcp_lock - offset_v, "other", vcp_lock - offset_v - ripple_mean)
+    step_slope = (preset["cf_step_mv"] - other["cf_step_mv"]) / (preset["phase_deg"] - other["phase_deg"])
+    if step_slope >= 0:
+        raise MeasurementError(f"C_F's step rises with phase error ({step_slope:.3f} mV/deg), "
+                               "the loop would run away")
+    driven_lock = preset["phase_deg"] - preset["cf_step_mv"] / step_slope
+    return {"bench_lock_phase": lock_phase, "lock_phase": driven_lock, "slope": slope,
+            "vcp_lock": first["vcp"] + (driven_lock - first["phase_deg"]) / slope, "preset": preset,
+            "step_mv_per_deg": step_slope,
+            "gain": slope * charge_per_degree / LOOP_CAPACITANCE, "ripple_mean": ripple_mean}
 
 
 def main():
@@ -134,7 +160,9 @@ def main():
     # dip by up to that much before the loop takes the rest out.
     stop = CAL_START_ESTIMATE + (CAL_CYCLES + 1) * CYCLE
     print(f"control_slope_deg_per_v = {slope:.2f}")
+    print(f"detector_bench_lock_deg = {predicted['bench_lock_phase']:.4f}")
     print(f"detector_lock_deg = {lock_phase:.4f}")
+    print(f"cf_step_mv_per_deg = {predicted['step_mv_per_deg']:.4f}")
     print(f"vcp_lock_v = {predicted['vcp_lock']:.4f}")
     for phase_name in ("ip", "in", "qp", "qn"):
         print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
@@ -155,6 +183,11 @@ def main():
     shutil.copyfile(blockrun.ROOT / SEQUENCER_VVP, run_folder / "sequencer.vvp")
     values, folder = blockrun.run(corner, "closed_loop", closed_loop_deck(preset, stop, predicted["ripple_mean"]),
                                   need=["t_cal", "vdda_current"])
+    tone_time, (clock, ip, enable) = read_wrdata(folder / "tone_check.txt", 3)
+    edges = counted_edges(tone_time, clock, ip, enable, corner.vdd)
+    print(f"tone_check_edges = {edges}")
+    print(f"tone_check_margin = {edges - MIN_TONE_EDGES}")
+
     time, (in_phase, quadrature) = read_wrdata(folder / "loop_bb.txt", 2)
     times, errors = cycle_phase(time, in_phase, quadrature, LO_FREQUENCY)
     np.savetxt(corner.folder / "loop_phase.txt", np.column_stack((times, errors)),

@@ -1,13 +1,16 @@
 * whole-macro testbench: sources through 50 ohm with real edges, next-stage loads
 
-.param lo_start=200n rf_amp=0.3
+.param start_at=40n rf_amp=0.3
+
+* The product needs the LO and the calibration tone running when START rises, so both start
+* at START's edge, the latest moment that allows.
+.param lo_start={start_at}
 
 * supplies
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 
-* LO phases. The LO starts during WARMUP, early enough for the tone check, which saves
-* simulation time before START.
+* LO phases
 .include lo_source.sp
 Rloip loip_s LOIP 50
 Rloin loin_s LOIN 50
@@ -15,8 +18,8 @@ Rloqp loqp_s LOQP 50
 Rloqn loqn_s LOQN 50
 
 * calibration tone above the LO
-Vrfp rfp_s 0 sin(0.3 {rf_amp} 2.41e9 0 0 0)
-Vrfn rfn_s 0 sin(0.3 {rf_amp} 2.41e9 0 0 180)
+Vrfp rfp_s 0 sin(0.3 {rf_amp} 2.41e9 {start_at} 0 0)
+Vrfn rfn_s 0 sin(0.3 {rf_amp} 2.41e9 {start_at} 0 180)
 Rrfp rfp_s RFP 50
 Rrfn rfn_s RFN 50
 
@@ -25,7 +28,7 @@ Vclk clk_s 0 pulse(0 {vddd} 5n 200p 200p {15.625n-200p} 31.25n)
 Rclk clk_s CLK 50
 Vrst rst_s 0 pwl(0 0 20n 0 20.2n {vddd})
 Rrst rst_s RST_N 50
-Vstart start_s 0 pwl(0 0 40n 0 40.2n {vddd} 200n {vddd} 200.2n 0)
+Vstart start_s 0 pwl(0 0 {start_at} 0 {start_at+0.2n} {vddd} 200n {vddd} 200.2n 0)
 Rstart start_s START 50
 Vtest test_s 0 {test*vddd}
 Rtest test_s TEST 50

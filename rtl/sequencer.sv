@@ -15,7 +15,7 @@ module sequencer #(
   parameter int WARMUP_CYCLES = 16,
   parameter int CAL_CYCLES = 256,
   parameter int HOLD_CYCLES = 4,
-  parameter int MIN_TONE_EDGES = 3,
+  parameter int MIN_TONE_EDGES = 4,
   parameter int LOW_SAMPLE_CYCLE = 3
 ) (
   input  logic clk,
@@ -43,7 +43,7 @@ module sequencer #(
 
   state_t state;
   logic [7:0] count;
-  logic [1:0] tone_edges;
+  logic [2:0] tone_edges;
 
   // input synchronisers
   logic [1:0] start_sync, test_sync, ip_sync, low_sync;
@@ -69,7 +69,9 @@ module sequencer #(
   end
 
   wire start_rise = start_sync[1] & ~start_last;
-  wire ip_rise = ip_sync[1] & ~ip_last;
+  // Both edges of Ip count, so that a limiter that starts late in WARMUP still shows the
+  // tone; a limiter powering up on its offset without a tone makes one edge at most.
+  wire ip_edge = ip_sync[1] ^ ip_last;
   wire count_end_warmup = (count == 8'(WARMUP_CYCLES - 1));
   wire count_end_cal = (count == 8'(CAL_CYCLES - 1));
   wire count_end_hold = (count == 8'(HOLD_CYCLES - 1));
@@ -102,13 +104,13 @@ module sequencer #(
           // the detector has had two clocks to power up and two to pass the synchroniser
           if (count == 8'(LOW_SAMPLE_CYCLE))
             precharge <= low_sync[1] | from_off;
-          if (ip_rise && tone_edges != 2'd3)
-            tone_edges <= tone_edges + 2'd1;
+          if (ip_edge && tone_edges != 3'(MIN_TONE_EDGES))
+            tone_edges <= tone_edges + 3'd1;
           if (count_end_warmup) begin
             count <= '0;
             precharge <= 1'b0;
             // the edge seen in this last cycle still counts
-            if (32'(tone_edges) + 32'(ip_rise) >= MIN_TONE_EDGES) begin
+            if (32'(tone_edges) + 32'(ip_edge) >= MIN_TONE_EDGES) begin
               state <= CAL;
             end else begin
               state <= IDLE;

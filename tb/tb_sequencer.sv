@@ -22,12 +22,13 @@ module tb_sequencer;
 
   always #(CLK_PERIOD / 2) clk = ~clk;
 
-  // baseband tone on ip: 10 MHz square wave while tone_on
+  // baseband tone on ip: 10 MHz square wave while tone_on, else the limiter's resting level
   logic tone_on = 1'b0;
+  logic rest_level = 1'b0;
   initial ip = 1'b0;
   always begin
     #50;
-    ip = tone_on ? ~ip : 1'b0;
+    ip = tone_on ? ~ip : rest_level;
   end
 
   // reference model
@@ -56,10 +57,10 @@ module tb_sequencer;
 
   // one clock of the model; inputs as sampled at the edge
   task automatic model_clock(input bit start_in, input bit test_in, input bit ip_in, input bit low_in);
-    bit start_rise, ip_rise;
+    bit start_rise, ip_edge;
     model_state_t state_before;
     start_rise = m_start_sync[1] && !m_start_last;
-    ip_rise = m_ip_sync[1] && !m_ip_last;
+    ip_edge = m_ip_sync[1] != m_ip_last;
     state_before = m_state;
 
     // outputs lag the state by one clock
@@ -81,12 +82,12 @@ module tb_sequencer;
         end
       M_WARMUP: begin
         if (m_count == 3) m_precharge = m_low_sync[1] || m_from_off;
-        if (ip_rise) m_edges++;
+        if (ip_edge) m_edges++;
         m_count++;
         if (m_count == WARMUP) begin
           m_count = 0;
           m_precharge = 0;
-          if (m_edges >= 3) m_state = M_CAL;
+          if (m_edges >= 4) m_state = M_CAL;
           else begin
             m_state = M_IDLE;
             m_no_tone = 1;
@@ -225,6 +226,29 @@ module tb_sequencer;
       $display("no NO_TONE after a calibration without tone");
     end
     no_tone_runs++;
+
+    // without a tone a limiter powering up on its offset makes one edge, which is no tone
+    rest_level = 1'b1;
+    pulse_start();
+    wait_clocks(WARMUP + 10);
+    if (!no_tone) begin
+      failures++;
+      $display("no NO_TONE after a single edge in WARMUP");
+    end
+    no_tone_runs++;
+    rest_level = 1'b0;
+
+    // a tone that arrives late in WARMUP, within a few edges of the threshold
+    for (int late = 10; late <= 13; late++) begin
+      pulse_start();
+      wait_clocks(2 + late);
+      tone_on = 1'b1;
+      wait_clocks(WARMUP + CAL + HOLD + 10);
+      if (done) calibrations++;
+      if (no_tone) no_tone_runs++;
+      tone_on = 1'b0;
+      wait_clocks(4);
+    end
 
     // from IDLE with C_F in the window the held trim stays until CAL
     tone_on = 1'b1;
