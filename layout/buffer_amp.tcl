@@ -127,20 +127,18 @@ proc ring {x0 y0 x1 y1 diff contact} {
 
 # ---------------------------------------------------------------- devices
 
-# Units of nf 1, each with its own diffusion. LVS adds parallel units and drops the
-# dummies, whose terminals all sit on one rail. Split halves of XM1 to XM4 give ABBA.
+# Units of nf 1, each with its own diffusion, drawn as the schematic's fingers. LVS adds
+# parallel units and drops the dummies, whose terminals all sit on one rail. The pair and
+# the PMOS mirror are split in halves for ABBA; every other device is in fingers as wide
+# as the rows allow, since each finger is one more device in every time step.
 
-# bias diode XMB between the two tail units XMT, then the second-stage sink XM6
+# second-stage sink XM6 at the row ends around the bias diode XMB and the tail XMT. Their
+# ratios set bias currents alone, so the row needs no dummies.
 set mirror_row {
-    {DUM n 10 1 VSS VSS VSS}
-    {XMT n 10 1 VSS tail ibn}
+    {XM6 n 20 1 VSS out ibn}
     {XMB n 10 1 ibn VSS ibn}
-    {XMT n 10 1 tail VSS ibn}
-    {XM6 n 10 1 VSS out ibn}
-    {XM6 n 10 1 out VSS ibn}
-    {XM6 n 10 1 VSS out ibn}
-    {XM6 n 10 1 out VSS ibn}
-    {DUM n 10 1 VSS VSS VSS}
+    {XMT n 20 1 VSS tail ibn}
+    {XM6 n 20 1 out VSS ibn}
 }
 
 # input pair, XM1 (inn) outside, XM2 (inp) inside
@@ -153,28 +151,24 @@ set pair_row {
     {DUM n 5 0.5 VSS:pair VSS:pair VSS}
 }
 
-# PMOS mirror XM3/XM4 in ABBA, then the second stage XM5 beside the capacitor
+# PMOS mirror XM3/XM4 in ABBA between the two fingers of XM5. XM5 has the mirror's length
+# and gate spacing, so it stands in for the dummies at the mirror's ends.
 set pmos_row {
-    {DUM p 4 0.3 VDDA VDDA VDDA}
+    {XM5 p 16 0.3 VDDA out o1}
     {XM3 p 4 0.3 a VDDA a}
     {XM4 p 4 0.3 VDDA o1 a}
     {XM4 p 4 0.3 o1 VDDA a}
     {XM3 p 4 0.3 VDDA a a}
-    {DUM p 4 0.3 VDDA VDDA VDDA}
-    {XM5 p 8 0.3 VDDA out o1}
-    {XM5 p 8 0.3 out VDDA o1}
-    {XM5 p 8 0.3 VDDA out o1}
-    {XM5 p 8 0.3 out VDDA o1}
-    {DUM p 8 0.3 VDDA VDDA VDDA}
+    {XM5 p 16 0.3 out VDDA o1}
 }
 
 # channel tracks, bottom to top. In the middle channel the mirror row reaches the
 # lower four and the pair the upper four, so their stubs never meet; tail is shared.
 set channels {
-    gates_mirror {VSS ibn}
+    gates_mirror {ibn}
     drains {VSS ibn out tail a o1 VSS:pair}
     gates_pair {VSS inn inp}
-    gates_pmos {VDDA a o1}
+    gates_pmos {a o1}
     drains_pmos {VDDA a o1 out}
 }
 
@@ -208,9 +202,7 @@ set y [expr {$y + [row_height $mirror_row]}]
 set x_end [row mirror down $y $x0 drains gates_mirror $mirror_row]
 set y [place_channel drains $y]
 
-# the pair is centred over the tail and bias units
-set pair_x0 [expr {$x0 + 0.7}]
-set x_end [expr {max($x_end, [row pair up $y $pair_x0 drains gates_pair $pair_row])}]
+set x_end [expr {max($x_end, [row pair up $y $x0 drains gates_pair $pair_row])}]
 set y [expr {$y + [row_height $pair_row]}]
 set y [place_channel gates_pair $y]
 
@@ -299,27 +291,30 @@ foreach net $risers {
 # ---------------------------------------------------------------- Miller capacitor
 
 # XCC beside the second stage, top plate (metal4) on o1, bottom plate (metal3) on out.
-# Generated plate edges about the origin: metal3 -8.43 to 8.43 by +-7.7, top plate
-# metal4 from -8.035 to 6.575 by +-7.3.
+# The generator centres the metal3 plate at +-(side/2 + 0.93) by +-(side/2 + 0.2) and
+# starts the top plate's metal4 at side/2 + 0.535 left of the origin.
+set miller_side 15
 units default
-set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 15 l 15 nx 1 ny 1]
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $miller_side l $miller_side nx 1 ny 1]
 load buffer_amp
 units microns
+set plate_half_x [expr {$miller_side / 2.0 + 0.93}]
+set plate_half_y [expr {$miller_side / 2.0 + 0.2}]
 set o1_y $track_y(drains_pmos,o1)
 set out_y $track_y(drains_pmos,out)
-set mim_x [snap5 [expr {$ring_x1 + 3.0 + 8.43}]]
-set mim_y [snap5 [expr {$nring_y1 - 7.7}]]
+set mim_x [snap5 [expr {$ring_x1 + 3.0 + $plate_half_x}]]
+set mim_y [snap5 [expr {$nring_y1 - $plate_half_y}]]
 box values 0 0 0 0
 getcell $mim child 0 0 parent $mim_x $mim_y
 identify XCC
 
-set plate_x0 [expr {$mim_x - 8.43}]
+set plate_x0 [expr {$mim_x - $plate_half_x}]
 rect metal3 [expr {$track_x1(drains_pmos,out) - 0.4}] [expr {$out_y - 0.2}] [expr {$plate_x0 + 0.5}] [expr {$out_y + 0.2}]
 set via_x [expr {$plate_x0 - 2.0}]
 rect metal3 [expr {$track_x1(drains_pmos,o1) - 0.4}] [expr {$o1_y - 0.2}] [expr {$via_x}] [expr {$o1_y + 0.2}]
 rect metal3 [expr {$via_x - 0.31}] [expr {$o1_y - 0.2}] [expr {$via_x + 0.31}] [expr {$o1_y + 0.2}]
 square via3 $via_x $o1_y 0.16
-rect metal4 [expr {$via_x - 0.2}] [expr {$o1_y - 0.3}] [expr {$mim_x - 7.5}] [expr {$o1_y + 0.3}]
+rect metal4 [expr {$via_x - 0.2}] [expr {$o1_y - 0.3}] [expr {$mim_x - $miller_side / 2.0}] [expr {$o1_y + 0.3}]
 
 # ---------------------------------------------------------------- ports
 
