@@ -129,8 +129,8 @@ proc ring {x0 y0 x1 y1 diff contact} {
 
 # Units of nf 1, each with its own diffusion, drawn as the schematic's fingers. LVS adds
 # parallel units and drops the dummies, whose terminals all sit on one rail. The pair and
-# the PMOS mirror are split in halves for ABBA; every other device is in fingers as wide
-# as the rows allow, since each finger is one more device in every time step.
+# the PMOS mirror are split in halves for ABBA. Every other device is in fingers as wide
+# as the rows allow, because each finger is one more device in every time step.
 
 # second-stage sink XM6 at the row ends around the bias diode XMB and the tail XMT. Their
 # ratios set bias currents alone, so the row needs no dummies.

@@ -67,3 +67,6 @@ least phase margins, all from the replica buffer:
 | Corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Least phase margin with the fault (deg) | 11.7 | 14.2 | 6.6 |
+
+The layout plot of the buffer is rendered by doc/layout_png.py from the GDS that
+`make layout` writes at commit 98c5082.
