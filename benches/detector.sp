@@ -9,8 +9,15 @@
 * Baseband amplitudes per side, half the differential peak that the LO path gives at the
 * trim correcting 8 degrees of LO error (drive bench, schematic, 2026-12-22). The corner is
 * told apart by its supply. The trim correcting -8 degrees gives the same within 0.4 %.
-.param amp_i={vdd < 1.7 ? 0.1828 : (vdd > 1.9 ? 0.1569 : 0.1597)}
-.param amp_q={vdd < 1.7 ? 0.1831 : (vdd > 1.9 ? 0.1569 : 0.1598)}
+.param amp_i={vdd<1.7?0.1828:(vdd>1.9?0.1569:0.1597)}
+.param amp_q={vdd<1.7?0.1831:(vdd>1.9?0.1569:0.1598)}
+
+* C_F is precharged to vref through the macro's own follower until the pump starts, and then
+* left free, so that it ripples as in the macro. Holding vcp with an ideal source moved the
+* lock point by about +0.14 degree at tt, because the replica buffer then never has to
+* follow C_F. The loop bench turns the precharge off and starts C_F at its lock level
+* instead, since the lock point moves with that level.
+.param precharge=1 cf_start=1.05
 .csparam err_a={err_a}
 .csparam err_b={err_b}
 
@@ -34,14 +41,13 @@ xcqn BBQN VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
 * sequencer
 ven en VSS {vdd}
-vpump pump VSS pwl(0 0 105n 0 106n {vdd})
-vpre preset VSS 0
+vpump pump VSS pwl(0 0 205n 0 206n {vdd})
+vpre preset VSS pwl(0 {precharge*vdd} 190n {precharge*vdd} 190.1n 0)
 vtest test_en VSS 0
 vtrack track VSS 0
 
-* vcp held at the bias block's vref; the current into it is the pump charge
-ehold vcp_s VSS vref VSS 1
-vhold vcp vcp_s 0
+* C_F's start; with the precharge on, this only seeds the operating point
+.ic v(vcp)={cf_start}
 
 xbias en test_en vref ibn_rep ibn_loop ibn_inv ibn_read ibn_pump ibp_limi ibp_limq
 + ibp_limqb ibp_limd ibn_pre ibn_start VDDA VSS bias
@@ -56,38 +62,46 @@ Cflop_ip ip VSS 1.98f
 
 .control
 set num_threads=1
-save i(vhold) v(xdut.xgates.pr) v(half)
+save v(vcp) v(xdut.xgates.pr) v(half)
 
-* two whole cycles, starting in the quiet half after the first retimed pump edge
-tran 0.2n 460n
-meas tran tpump when v(xdut.xgates.pr)=v(half) rise=1 td=100n
+* two whole cycles, starting in the quiet half after the first retimed pump edge; C_F is read
+* as its mean over 20 ns there, between pulse pairs
+tran 0.2n 560n
+meas tran tpump when v(xdut.xgates.pr)=v(half) rise=1 td=200n
 let t1 = tpump + 25n
 let t2 = t1 + 200n
-meas tran qminus integ i(vhold) from=$&t1 to=$&t2
-set t1s = $&t1
-set t2s = $&t2
-set qminus = $&qminus
+set t1a = "$&t1"
+let t1 = t1 + 20n
+set t1b = "$&t1"
+set t2a = "$&t2"
+let t2 = t2 + 20n
+set t2b = "$&t2"
+meas tran vcf_a1 avg v(vcp) from=$t1a to=$t1b
+meas tran vcf_a2 avg v(vcp) from=$t2a to=$t2b
+let step_a = (vcf_a2 - vcf_a1) * 1e3 / 2
+set step_a = "$&step_a"
 
 alterparam err = $&err_b
 reset
-tran 0.2n 460n
-meas tran qplus integ i(vhold) from=$t1s to=$t2s
+tran 0.2n 560n
+meas tran vcf_b1 avg v(vcp) from=$t1a to=$t1b
+meas tran vcf_b2 avg v(vcp) from=$t2a to=$t2b
+let step_b = (vcf_b2 - vcf_b1) * 1e3 / 2
 
-* charges per baseband cycle
-let qa = $qminus * 1e15 / 2
-let qb = qplus * 1e15 / 2
-let slope = (qb - qa) / (err_b - err_a)
-echo "charge_a_fc = $&qa"
-echo "charge_b_fc = $&qb"
-echo "charge_fc_per_deg = $&slope"
+* steps of C_F per baseband cycle
+let step_a = $step_a
+let slope = (step_b - step_a) / (err_b - err_a)
+echo "cf_step_a_mv = $&step_a"
+echo "cf_step_b_mv = $&step_b"
+echo "cf_step_mv_per_deg = $&slope"
 
 * a positive slope means UP and DN are swapped, which drives the loop away from lock,
 * so no lock point is printed and the row fails
 if slope < 0
-  let perr = err_a - qa / slope
+  let perr = err_a - step_a / slope
   echo "phase_error_deg = $&perr"
 else
-  echo "detector: net pump charge rises with phase error, the loop would run away"
+  echo "detector: C_F's step rises with phase error, the loop would run away"
 end
 .endc
 .end

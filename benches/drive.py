@@ -1,7 +1,9 @@
-"""Baseband amplitudes that the LO path gives at the trims of +8 and -8 degrees at one corner.
+"""The detector driven by the LO path, against the detector bench that the loop bench runs.
 
-The detector bench drives its limiters at these amplitudes, so that the limiter delays
-match what the macro gives them at either end of the trim range.
+The loop bench takes its lock point from the detector bench, which drives the limiters with
+sines at the LO path's amplitudes. Here the LO path itself drives the macro's detector and
+pump, with C_F free, a quarter of a degree to either side of that lock point, and the lock
+point is where C_F's step per cycle is zero. No row reads this bench; it is a record.
 """
 
 import pathlib
@@ -11,27 +13,33 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import blockrun  # noqa: E402
 from benches.blockrun import BlockRunError  # noqa: E402
-from benches.loop import LO_ERROR_DEG, predict  # noqa: E402
+from benches.loop import LO_ERROR_DEG, PRESET_OFFSET_DEG, predict  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
 
 def main():
     corner = blockrun.Corner()
     predicted = predict(corner)
-    slope, lock_phase = predicted["slope"], predicted["lock_phase"]
+    offset = PRESET_OFFSET_DEG / predicted["slope"]
 
-    # the trim that corrects +8 degrees, and the one that corrects -8 degrees
-    trims = {"plus": blockrun.control_phase(corner, predicted["vcp_lock"], "trim_plus", lo_err=LO_ERROR_DEG)}
-    guess = blockrun.control_phase(corner, predicted["vcp_lock"], "guess_minus", lo_err=-LO_ERROR_DEG)
-    vcp_minus = predicted["vcp_lock"] + (lock_phase - guess["phase_deg"]) / slope
-    trims["minus"] = blockrun.control_phase(corner, vcp_minus, "trim_minus", lo_err=-LO_ERROR_DEG)
+    runs = {}
+    for name, vcp in (("above", predicted["vcp_lock"] + offset), ("below", predicted["vcp_lock"] - offset)):
+        runs[name] = blockrun.control_phase(corner, vcp, f"driven_{name}", lo_err=LO_ERROR_DEG,
+                                            cf_level=vcp - predicted["ripple_mean"])
+    above, below = runs["above"], runs["below"]
+    step_slope = (above["cf_step_mv"] - below["cf_step_mv"]) / (above["phase_deg"] - below["phase_deg"])
+    if step_slope >= 0:
+        raise MeasurementError(f"C_F's step rises with phase error ({step_slope:.3f} mV/deg)")
+    driven = above["phase_deg"] - above["cf_step_mv"] / step_slope
 
-    for name, values in trims.items():
-        print(f"trim_{name}_vcp_v = {values['vcp']:.4f}")
-        print(f"trim_{name}_phase_deg = {values['phase_deg']:.3f}")
-        print(f"trim_{name}_amp_i_v = {values['amp_i_v']:.4f}")
-        print(f"trim_{name}_amp_q_v = {values['amp_q_v']:.4f}")
-        print(f"trim_{name}_gain_imbalance_db = {values['gain_imbalance_db']:.3f}")
+    print(f"bench_lock_deg = {predicted['lock_phase']:.4f}")
+    print(f"driven_lock_deg = {driven:.4f}")
+    print(f"driven_minus_bench_deg = {driven - predicted['lock_phase']:.4f}")
+    print(f"driven_step_mv_per_deg = {step_slope:.4f}")
+    for name, values in runs.items():
+        print(f"driven_{name}_phase_deg = {values['phase_deg']:.4f}")
+        print(f"driven_{name}_amp_i_v = {values['amp_i_v']:.4f}")
+        print(f"driven_{name}_amp_q_v = {values['amp_q_v']:.4f}")
     return 0
 
 

@@ -1,21 +1,18 @@
 """Closed-loop residual at one corner.
 
-Block runs at this corner predict the lock point: the loop core with vcp forced gives the
-held control voltages, the LO path run at those voltages gives the baseband phase, and
-the detector bench gives the phase at which the net pump charge is zero. The whole macro with its
-sequencer then starts a fixed offset away from that point, and the per-cycle phase of
-its baseband output, from the fourth CAL cycle on, is fitted with the loop's second-order
+Block runs at this corner predict the lock point. The loop core with vcp forced gives the
+held control voltages and the LO path run at those voltages gives the baseband phase and
+amplitudes. The detector bench, driven at those amplitudes with C_F free from its level at
+lock, gives the phase at which C_F stops moving. The whole macro
+with its sequencer then starts a fixed offset away from that point, and the per-cycle phase
+of its baseband output, from the fourth CAL cycle on, is fitted with the loop's second-order
 recurrence (measure/tailfit.py). The figure is the settled value of the fit. No figure is
 printed when the fit leaves more than 0.05 degree rms, when the transient left at the end
 exceeds 0.05 degree, or when the fitted loop gain is not within a factor of two of the one
 that the block runs predict.
-
-The closed loop runs at the corners named in PIGMENT_LOOP_CORNERS (default tt, which is what
-CI can afford); at a corner left out the bench prints its block-run figures alone.
 """
 
 import math
-import os
 import pathlib
 import shutil
 import sys
@@ -35,7 +32,6 @@ LO_FREQUENCY = 2.4e9
 LO_ERROR_DEG = 8.0
 PRESET_OFFSET_DEG = 0.25
 CYCLE = 100e-9
-LOOP_CAPACITANCE = 6e-12
 TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
@@ -43,7 +39,8 @@ MAX_FIT_RMS_DEG = 0.05
 # 29-cycle run (note on the step at the start of CAL)
 CAL_CYCLES = 24
 RIPPLE_MEAN_PER_GAIN_DEG = 360 / 32
-CLOSED_LOOP_CORNERS = os.environ.get("PIGMENT_LOOP_CORNERS", "tt").split(",")
+# mean of C_F over a cycle above its level between pulse pairs, I T / 16 C_F of the plan
+RIPPLE_MEAN_PLAN = 10.5e-3
 CAL_START_ESTIMATE = 0.66e-6
 # Maximum time step of the closed loop. At 50 ps the LO path alone gives per-cycle phases that
 # scatter by 0.1 degree rms at a fixed trim; at 5 ps by 0.003, within 0.004 of 2.5 ps (note on numerics).
@@ -68,8 +65,8 @@ PRESET_NODES = {"vcp": "vcp", "vq": "vq_v", "vi": "vi_v", "vci": "vci_v", "vcq":
                 "xcore.xlowpass_i.mid": "li_v", "xcore.xlowpass_q.mid": "lq_v"}
 
 
-def path_phase(corner, vcp, tag, cf_level=None):
-    return blockrun.control_phase(corner, vcp, tag, lo_err=LO_ERROR_DEG, cf_level=cf_level)
+def path_phase(corner, vcp, tag):
+    return blockrun.control_phase(corner, vcp, tag, lo_err=LO_ERROR_DEG)
 
 
 def closed_loop_deck(preset, stop, ripple_mean):
@@ -109,11 +106,6 @@ wrdata loop_bb.txt bb_i bb_q
 
 def predict(corner):
     """Lock point, control slope, preset point and loop gain per cycle from the block runs."""
-    detector, _ = blockrun.run(corner, "detector", blockrun.deck("detector.sp"),
-                               need=["phase_error_deg", "charge_fc_per_deg"])
-    lock_phase = detector["phase_error_deg"]
-    charge_per_degree = abs(detector["charge_fc_per_deg"]) * 1e-15
-
     # control-path slope from two points
     first = path_phase(corner, 1.05, "a")
     vref = first["vref_v"]
@@ -123,26 +115,24 @@ def predict(corner):
     slope = (first["phase_deg"] - second["phase_deg"]) / (first["vcp"] - second["vcp"])
     if slope <= 0:
         raise MeasurementError(f"control path slope {slope:.1f} deg/V has the wrong sign")
+
+    # The lock point moves with C_F's level (about 0.2 degree per 0.1 V at tt with the drawn
+    # pump), so the detector runs with C_F free from where it sits between pulse pairs at
+    # lock, and with the baseband amplitudes of the LO path at this corner.
+    cf_level = first["vcp"] - first["phase_deg"] / slope - RIPPLE_MEAN_PLAN
+    detector, _ = blockrun.run(corner, "detector", blockrun.deck("detector.sp"),
+                               {"precharge": 0, "cf_start": f"{cf_level:.5f}",
+                                "amp_i": f"{first['amp_i_v'] / 2:.5f}", "amp_q": f"{first['amp_q_v'] / 2:.5f}"},
+                               need=["phase_error_deg", "cf_step_mv_per_deg"])
+    lock_phase = detector["phase_error_deg"]
+    step_per_degree = abs(detector["cf_step_mv_per_deg"]) * 1e-3
     vcp_lock = first["vcp"] + (lock_phase - first["phase_deg"]) / slope
 
-    # The detector bench drives the limiters with sines and holds vcp, so it only estimates the
-    # lock point. The LO path then drives the macro's own detector and pump, with C_F free, a
-    # quarter of a degree to either side of that estimate, and the lock point is where C_F's
-    # step per cycle is zero. The first of these runs is the closed loop's preset point and
-    # gives the LO figures at lock.
-    ripple_mean = charge_per_degree * RIPPLE_MEAN_PER_GAIN_DEG / LOOP_CAPACITANCE
-    offset_v = PRESET_OFFSET_DEG / slope
-    preset = path_phase(corner, vcp_lock + offset_v, "preset", vcp_lock + offset_v - ripple_mean)
-    other = path_phase(corner, vcp_lock - offset_v, "other", vcp_lock - offset_v - ripple_mean)
-    step_slope = (preset["cf_step_mv"] - other["cf_step_mv"]) / (preset["phase_deg"] - other["phase_deg"])
-    if step_slope >= 0:
-        raise MeasurementError(f"C_F's step rises with phase error ({step_slope:.3f} mV/deg), "
-                               "the loop would run away")
-    driven_lock = preset["phase_deg"] - preset["cf_step_mv"] / step_slope
-    return {"bench_lock_phase": lock_phase, "lock_phase": driven_lock, "slope": slope,
-            "vcp_lock": first["vcp"] + (driven_lock - first["phase_deg"]) / slope, "preset": preset,
-            "step_mv_per_deg": step_slope,
-            "gain": slope * charge_per_degree / LOOP_CAPACITANCE, "ripple_mean": ripple_mean}
+    # The preset point, a quarter of a degree from lock, also gives the LO figures at lock.
+    preset = path_phase(corner, vcp_lock + PRESET_OFFSET_DEG / slope, "preset")
+    return {"lock_phase": lock_phase, "slope": slope, "vcp_lock": vcp_lock, "preset": preset,
+            "cf_level": cf_level, "gain": slope * step_per_degree,
+            "ripple_mean": step_per_degree * RIPPLE_MEAN_PER_GAIN_DEG}
 
 
 def main():
@@ -160,9 +150,8 @@ def main():
     # dip by up to that much before the loop takes the rest out.
     stop = CAL_START_ESTIMATE + (CAL_CYCLES + 1) * CYCLE
     print(f"control_slope_deg_per_v = {slope:.2f}")
-    print(f"detector_bench_lock_deg = {predicted['bench_lock_phase']:.4f}")
     print(f"detector_lock_deg = {lock_phase:.4f}")
-    print(f"cf_step_mv_per_deg = {predicted['step_mv_per_deg']:.4f}")
+    print(f"detector_cf_level_v = {predicted['cf_level']:.4f}")
     print(f"vcp_lock_v = {predicted['vcp_lock']:.4f}")
     for phase_name in ("ip", "in", "qp", "qn"):
         print(f"lock_duty_{phase_name}_pct = {at_lock[f'duty_{phase_name}_pct']:.2f}")
@@ -172,11 +161,6 @@ def main():
     print(f"preset_offset_deg = {offset:.3f}")
     print(f"loop_gain_model = {gain_model:.4f}")
     print(f"ripple_mean_mv = {predicted['ripple_mean'] * 1e3:.3f}")
-
-    if corner.name not in CLOSED_LOOP_CORNERS:
-        print(f"loop: no closed loop at {corner.name}; PIGMENT_LOOP_CORNERS names "
-              f"{', '.join(CLOSED_LOOP_CORNERS)}", file=sys.stderr)
-        return 0
 
     run_folder = corner.folder / "blocks" / "closed_loop"
     run_folder.mkdir(parents=True, exist_ok=True)

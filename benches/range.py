@@ -53,10 +53,10 @@ def main():
     # pump sign at +-8 degrees and the lock point
     detector, _ = blockrun.run(corner, "detector_8deg", blockrun.deck("detector.sp"),
                                {"err_a": -8, "err_b": 8},
-                               need=["phase_error_deg", "charge_a_fc", "charge_b_fc"])
+                               need=["phase_error_deg", "cf_step_a_mv", "cf_step_b_mv"])
     lock_phase = detector["phase_error_deg"]
-    corrects_negative = detector["charge_a_fc"] > 0
-    corrects_positive = detector["charge_b_fc"] < 0
+    corrects_negative = detector["cf_step_a_mv"] > 0
+    corrects_positive = detector["cf_step_b_mv"] < 0
 
     reference = blockrun.core_nodes(corner, 1.05, "vref")
     vref = reference["vref_v"]
@@ -74,8 +74,8 @@ def main():
     print(f"vref_v = {vref:.4f}")
     print(f"window_low_v = {low:.4f}")
     print(f"window_high_v = {high:.4f}")
-    print(f"charge_minus8_fc = {detector['charge_a_fc']:.3f}")
-    print(f"charge_plus8_fc = {detector['charge_b_fc']:.3f}")
+    print(f"cf_step_minus8_mv = {detector['cf_step_a_mv']:.3f}")
+    print(f"cf_step_plus8_mv = {detector['cf_step_b_mv']:.3f}")
     print(f"vcp_idle_drift_mv_per_us = {idle_drift:.4f}")
     for test, (positive, negative) in results.items():
         print(f"correctable_positive_test{test}_deg = {positive:.3f}")
