@@ -5,7 +5,7 @@ import numpy as np
 from measure.waveform import MeasurementError
 
 WARMUP_CLOCKS = 16
-MIN_TONE_EDGES = 4
+MIN_TONE_EDGES = 3
 
 
 def crossings(time, signal, level, rising=True):

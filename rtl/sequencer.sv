@@ -15,7 +15,7 @@ module sequencer #(
   parameter int WARMUP_CYCLES = 16,
   parameter int CAL_CYCLES = 256,
   parameter int HOLD_CYCLES = 4,
-  parameter int MIN_TONE_EDGES = 4,
+  parameter int MIN_TONE_EDGES = 3,
   parameter int LOW_SAMPLE_CYCLE = 3
 ) (
   input  logic clk,

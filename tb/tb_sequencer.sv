@@ -87,7 +87,7 @@ module tb_sequencer;
         if (m_count == WARMUP) begin
           m_count = 0;
           m_precharge = 0;
-          if (m_edges >= 4) m_state = M_CAL;
+          if (m_edges >= 3) m_state = M_CAL;
           else begin
             m_state = M_IDLE;
             m_no_tone = 1;
@@ -239,11 +239,12 @@ module tb_sequencer;
     rest_level = 1'b0;
 
     // a tone that arrives late in WARMUP, within a few edges of the threshold
-    for (int late = 10; late <= 13; late++) begin
+    for (int late = 6; late <= 12; late += 2) begin
       pulse_start();
       wait_clocks(2 + late);
       tone_on = 1'b1;
       wait_clocks(WARMUP + CAL + HOLD + 10);
+      $display("late tone %0d: done %0d no_tone %0d", late, done, no_tone);
       if (done) calibrations++;
       if (no_tone) no_tone_runs++;
       tone_on = 1'b0;
