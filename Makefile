@@ -58,12 +58,26 @@ test: pytest signoff
 pytest: deps
 	python3 -m pytest -q
 
-# every configuration, whole; only a last line of SIGNOFF PASS is signed off
+# every configuration, whole; only a last line of SIGNOFF PASS is signed off. The drawn cells'
+# configurations are short and run beside the macro's on two cores, whose closed loops set
+# the wall time; each log is printed when its run ends.
+MAIN_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : n )))
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: netlist rtl layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@( for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j 2 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done ) & cells=$$!; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run -j $(MAIN_JOBS) $(CONFIG); status=$$?; \
+	wait $$cells; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=detector CORNER=tt
 CORNER ?= tt

@@ -16,7 +16,24 @@ limiter takes 0.2 us to start. The drawn limiter's extra 20 fF on its inner node
 tip it; the schematic version and the cold-start acquire runs of make corners at slow_cold
 passed the check.
 
-Not fixed yet. Counting both edges of Ip would give the check twice the edges in the same
-WARMUP, which would restore the margin without lengthening WARMUP; the sequencer, its
-reference model and its testbench would change together. Until then CI runs the closed loop at
-tt alone, and the residual at slow_cold stays on the pending list.
+## What the product requires and what changed
+
+The LO and the calibration tone must be running, at their operating levels, when START
+rises, and must stay on until DONE or NO_TONE. Every whole-macro bench now starts both at
+START's edge (40 ns), the latest moment that allows, where they used to start at 0.2 us.
+
+That alone did not restore the margin. A detector bench at slow_cold with the baseband
+already present and en stepped at 100 ns shows Ip's first edge 205 ns after en, with the
+drawn limiter and with its schematic alike (204 ns), so the limiter's start is not a layout
+effect. The bias current reaches 90 % within about 100 ns of en, and the tail mirror's gate
+ibp, which is held at VDDA while en is low, then has to come down across about 2.4 pF of
+gate on 8.5 uA.
+
+The check now counts both edges of Ip and asks for three of them. A limiter that powers up on
+its offset without a tone makes one edge at most, and at slow_cold the tone gives four inside
+WARMUP, both at the bench's tone and 6 dB weaker (`signoff sim signoff/pigment_lock.toml acquire
+--corner slow_cold --at tstop=0.8u --at rf_amp=0.3` and `rf_amp=0.15`, drawn cells
+extracted; tone_check_edges is printed by the acquire and loop benches). The margin is one
+edge. The sequencer, its reference model and the testbench changed together; the testbench
+has a single-edge case that must give NO_TONE and late tones on either side of the
+threshold.
