@@ -248,3 +248,48 @@ table. Where the covering run is not built yet, the row on the pending list says
        at slow_cold from 45 to 54 degrees with the ripple kept near 0.03 degree.
      - margin bench prints the crossover, phase margin and settling cycles at every
        corner; note on the loop margin.
+   * - The limiter is drawn as other devices than its schematic: the 6/3 loads in 1.5 um
+       fingers of another model bin, the tail mirror without a centroid, d1 and o1 wired
+       unequally.
+     - serious
+     - fingers no narrower than the schematic's W/nf and the schematic's nf equal to the
+       drawn fingers; the tail mirror as a centroid with dummies; d1 and o1 wired alike.
+     - residual_mismatch with the drawn limiter; the limiter's own configuration; note on
+       the limiter in the detector under mismatch.
+   * - The drawn pump's slow start-up was blamed on gate-line wiring that is 1.4 to 2.5 %
+       of those lines.
+     - serious
+     - the start-up with the extracted pump traced by copies of its netlist; see the note
+       on the start-up with the drawn pump for the cause found and the fix.
+     - startup row at every corner, extracted.
+   * - The closed loops cost too much to run at every corner in CI.
+     - critical
+     - the loop bench runs its closed loop at all three corners in every CI run; the
+       drawn cells lose split fingers and dummies; the drawn cells' configurations run
+       beside the macro's.
+     - the clean-clone CI record under runs/ci and the README's run-time table.
+   * - The tone check has no margin at slow_cold, and the benches start the LO after en.
+     - serious
+     - the product needs the LO and the tone when START rises, and every whole-macro
+       bench starts them at START's edge; the check counts both edges of Ip and needs
+       three. The limiter's own start, 205 ns after en at slow_cold on the schematic and
+       drawn alike, is the rest of the cause.
+     - tone_check_edges printed by the loop and acquire benches; the 0.8 us acquire runs
+       at slow_cold at the bench's tone and 6 dB weaker; sequencer testbench; note on
+       the tone check at slow_cold.
+   * - Extraction adds 46 % more devices to every time step.
+     - serious
+     - wide fingers and no more dummies than matching needs in the drawn cells.
+     - device counts in the layout notes; the whole-macro rate in the CI record.
+   * - A stray empty file at the project's root.
+     - minor
+     - removed.
+     - none needed.
+   * - With the drawn cells the macro locks 0.2 degree below its block runs.
+     - serious
+     - the detector bench held vcp with an ideal source; C_F is now free, as in the
+       macro, and the loop bench runs the detector at C_F's lock level and the LO path's
+       amplitudes. The drawn pump carries the difference and makes the lock point move
+       with C_F's level.
+     - prediction_error_deg at every corner; the drive bench's LO-driven detector; note
+       on the lock point with C_F free.

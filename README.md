@@ -25,6 +25,20 @@ pump whose idle current is steered to a replica node held at the loop voltage.
    sequencer (SystemVerilog, d_cosim in ngspice) ──> en, preset, pump, track, test_en, DONE
 ```
 
+## Using the macro
+
+The LO on LOIP to LOQN and the calibration tone on RFP and RFN must be running at their
+operating levels when START rises, and must stay on until DONE or NO_TONE rises. The tone
+must lie above the LO (2.41 GHz for a 2.4 GHz LO, 0.3 V peak per side from 50 ohm at a DC level
+of 0.3 V), because a tone below the LO reverses the loop. The trim is taken under the tone's
+source impedance and level. Every whole-macro bench starts the LO and the tone at START's
+edge, the latest moment that this allows.
+
+In WARMUP the sequencer counts the edges of Ip, both rising and falling, and calibrates only
+if it sees three; otherwise it returns to IDLE with NO_TONE high. At slow_cold the I limiter
+starts 205 ns after en, and the check sees four edges, also with the tone 6 dB weaker
+(note on the tone check at slow_cold).
+
 ## Results
 
 The figures below come from transistors with the four drawn cells (limiter, detector_gates,
