@@ -43,23 +43,32 @@ starts 205 ns after en, and the check sees four edges, also with the tone 6 dB w
 
 The figures below come from transistors with the four drawn cells (limiter, detector_gates,
 charge_pump, buffer_amp) extracted and every other block from its schematic, in a clean-clone
-run of `.ci/run` of commit 8fa6fe9 on 2026-12-23 on 8 CPUs, unless the row says otherwise. The
-limits are the specification's, and open items with their reasons are in `signoff/pending`.
+run of `.ci/run` of commit 4b4199b on 2026-12-23 on 8 CPUs (runs/ci/2026-12-23.txt), unless the
+row says otherwise. The limits are the specification's, and open items with their reasons are
+in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | -0.182 | no figure, see below | -0.066, not in CI | loop bench, CI run of commit 2ec3b30 |
-| Residual, typical, extracted core (deg) | +-0.5 | -0.182 | | | loop bench, CI run of commit 2ec3b30 |
-| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.66 / +1.78, missed | | detector bench (schematic: -1.04 / +1.26) |
-| Correctable initial error, TEST low and high (deg) | >= 8 | 36.9 | 41.6 | 28.5 | range bench |
+| Residual phase error, loop started near lock (deg) | +-1.0 | -0.186 | -0.0004 | -0.064 | loop bench, closed loop at every corner |
+| Residual, typical, extracted core (deg) | +-0.5 | -0.186 | | | loop bench |
+| Closed loop against its block runs, prediction_error_deg | | 0.006 | 0.026 | 0.065 | loop bench |
+| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.87 / +1.61, missed | | detector bench, C_F free |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 36.5 | 41.4 | 28.2 | range bench |
 | Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.07 | | | acquire deck run by make corners (4.5 us, commit 50a705e), whole macro and sequencer from a cold start |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
-| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0033 | 0.0045 | -0.0163 | hold bench, LO running through the hold |
-| Loop-block current in CAL (mA) | <= 2.0 | 0.704 | | | loop bench, VDDA in CAL, CI run of commit 2ec3b30 |
-| Least phase margin of the feedback amplifiers (deg) | >= 45 | 55.3 | 59.5 | 51.2 | stability bench |
-| Settling after en (us) | <= 0.5 | 0.801 | 0.812 | 0.556 | startup bench (missed) |
+| Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0030 | 0.0031 | -0.0171 | hold bench, LO running through the hold |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.706 | | | loop bench, VDDA in CAL |
+| Least phase margin of the feedback amplifiers (deg) | >= 45 | 54.9 | 59.1 | 50.7 | stability bench |
+| Settling after en (us) | <= 0.5 | 0.798 | 0.879 | 0.558 | startup bench (missed) |
 | Power-down current at 70 C (nA), stretch | <= 20 | 86 | 7.1 | 1050 | standby bench (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+
+The detector bench now leaves C_F free after a precharge through the macro's own follower, as
+C_F is in the macro. Holding vcp with an ideal source had read the lock point about 0.2 degree
+high at tt, which was the macro's 0.2 degree offset from its block runs; the loop bench runs
+the detector with C_F at its lock level and the LO path's amplitudes, and prediction_error_deg
+now stays within 0.07 degree at every corner (note on the lock point with C_F free). The
+earlier text below predates that change and the every-corner closed loop.
 
 The loop bench starts the whole macro and its sequencer a quarter of a degree from the lock
 point that its block runs predict, with C_F preset at the level between pump pulses, and
