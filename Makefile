@@ -94,34 +94,37 @@ typ: deps netlist rtl
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(TYP_BENCHES); do \
 	  cat runs/typ/$$bench.txt; \
-	  cp build/signoff/typ_$$bench/spec/$$bench/tt/$${bench}_phase.txt runs/typ/ || status=1; \
+	  cp build/signoff/typ_$$bench/spec/$$bench/tt/$${bench}_phase*.txt runs/typ/ || status=1; \
 	done; exit $$status
 
 # cold-start closed loops at +8 and -8 degrees of LO error at every corner and one at tt with
-# the calibration tone 6 dB weaker, the headroom sweep at slow_cold and the track switches at
-# every corner; NAME:BENCH:CORNER:SETTINGS, settings joined by +, one thread a run
+# the calibration tone 6 dB weaker, the headroom sweep at slow_cold, the track switches at
+# every corner, and the loop bench's closed loop from -8 degrees at slow_cold and fast_hot,
+# which CI leaves out; NAME:BENCH:CORNER:SETTINGS, settings joined by +, one thread a run
 LOOP_CASES := tt_plus8:acquire:tt:lo_err=8 tt_minus8:acquire:tt:lo_err=-8 \
   slow_cold_plus8:acquire:slow_cold:lo_err=8 slow_cold_minus8:acquire:slow_cold:lo_err=-8 \
   fast_hot_plus8:acquire:fast_hot:lo_err=8 fast_hot_minus8:acquire:fast_hot:lo_err=-8 \
   tt_weak_tone:acquire:tt:lo_err=8+rf_amp=0.15
 SWEEP_CASES := headroom_slow_cold:headroom:slow_cold: track_switch_tt:track_switch:tt: \
   track_switch_slow_cold:track_switch:slow_cold: track_switch_fast_hot:track_switch:fast_hot:
+RESIDUAL_CASES := slow_cold_minus8_loop:loop:slow_cold:lo_err=-8 fast_hot_minus8_loop:loop:fast_hot:lo_err=-8
 CORNER_TSTOP := 4.5u
 JOBS ?= $(shell nproc)
 
 corners: deps netlist rtl layout
 	@mkdir -p runs/corners
-	@printf '%s\n' $(LOOP_CASES) $(SWEEP_CASES) | xargs -P $(JOBS) -I{} bash -c \
+	@printf '%s\n' $(RESIDUAL_CASES) $(LOOP_CASES) $(SWEEP_CASES) | xargs -P $(JOBS) -I{} bash -c \
 	  'IFS=: read -r name bench corner settings <<< "{}"; at=(); \
 	  if [ "$$bench" = acquire ]; then at=(--at tstop=$(CORNER_TSTOP)); fi; \
 	  for setting in $${settings//+/ }; do at+=(--at $$setting); done; \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 "$${at[@]}" \
 	    --out build/corners/$$name > runs/corners/$$name.txt 2>&1; \
-	  for table in acquire_phase headroom; do \
+	  for table in acquire_phase headroom loop_phase_minus8; do \
 	    cp build/corners/$$name/spec/$$bench/*/$$table.txt runs/corners/$${name}_$$table.txt 2>/dev/null; \
 	  done; true'
 	python3 benches/corners_summary.py runs/corners $(foreach case,$(LOOP_CASES),$(firstword $(subst :, ,$(case)))) \
-	  -- $(foreach case,$(SWEEP_CASES),$(firstword $(subst :, ,$(case))))
+	  -- $(foreach case,$(SWEEP_CASES),$(firstword $(subst :, ,$(case)))) \
+	  -- $(foreach case,$(RESIDUAL_CASES),$(firstword $(subst :, ,$(case))))
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.waveform import MeasurementError  # noqa: E402
 
 FIGURES = ("initial_error_deg", "lock_time_us", "settled_error_deg", "settled_rms_deg")
+RESIDUAL_FIGURES = ("phase_error_deg", "prediction_error_deg", "remaining_deg", "fit_rms_deg")
 RESULT_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<rest>.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+)=({NUMBER}|nan|inf)$")
@@ -37,12 +38,12 @@ def read_case(path):
     raise MeasurementError(f"{path}: no result line")
 
 
-def table(cases):
-    rows = ["| Case | Corner | Settings | " + " | ".join(FIGURES) + " | Outcome |",
-            "|---" * (len(FIGURES) + 4) + "|"]
+def table(cases, figures=FIGURES, done="lock_time_us", outcome_done="locked", outcome_not="no lock time"):
+    rows = ["| Case | Corner | Settings | " + " | ".join(figures) + " | Outcome |",
+            "|---" * (len(figures) + 4) + "|"]
     for name, case in cases:
-        values = [f"{case['figures'][key]:.3f}" if key in case["figures"] else "" for key in FIGURES]
-        outcome = case["miss"] or ("locked" if "lock_time_us" in case["figures"] else "no lock time")
+        values = [f"{case['figures'][key]:.3f}" if key in case["figures"] else "" for key in figures]
+        outcome = case["miss"] or (outcome_done if done in case["figures"] else outcome_not)
         rows.append(f"| {name} | {case['corner']} | {case['at']} | " + " | ".join(values)
                     + f" | {outcome} |")
     return "\n".join(rows) + "\n"
@@ -60,17 +61,30 @@ def sweep_lines(cases):
     return "\n".join(lines) + "\n"
 
 
+def residual_table(cases):
+    return table(cases, RESIDUAL_FIGURES, "phase_error_deg", "settled", "no residual")
+
+
 def main(argv):
     if len(argv) < 2:
-        print("usage: corners_summary.py FOLDER LOOP_CASE ... [-- SWEEP_CASE ...]", file=sys.stderr)
+        print("usage: corners_summary.py FOLDER LOOP_CASE ... [-- SWEEP_CASE ... [-- RESIDUAL_CASE ...]]",
+              file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[0])
-    names = argv[1:]
-    loops, sweeps = (names[:names.index("--")], names[names.index("--") + 1:]) if "--" in names \
-        else (names, [])
+    groups = [[]]
+    for name in argv[1:]:
+        if name == "--":
+            groups.append([])
+        else:
+            groups[-1].append(name)
+    if len(groups) > 3:
+        print("corners_summary: at most three groups of cases", file=sys.stderr)
+        return 2
+    loops, sweeps, residuals = (groups + [[], []])[:3]
     try:
         cases = [(name, read_case(folder / f"{name}.txt")) for name in loops]
         swept = [(name, read_case(folder / f"{name}.txt")) for name in sweeps]
+        settled = [(name, read_case(folder / f"{name}.txt")) for name in residuals]
     except MeasurementError as error:
         print(f"corners_summary: {error}", file=sys.stderr)
         return 1
@@ -80,6 +94,9 @@ def main(argv):
             "and the rest from the schematic, at the deck's 50 ps maximum step, so the settled "
             "error carries about 0.1 degree rms of numerical scatter (note on numerics).\n\n"
             + table(cases))
+    if settled:
+        text += ("\nClosed loops of the loop bench, started near lock at its 5 ps maximum step; "
+                 "the residual is the settled value of the fitted tail:\n\n" + residual_table(settled))
     if swept:
         text += ("\nSweeps (each run's folder under build/corners, tables beside this file):\n\n"
                  + sweep_lines(swept))

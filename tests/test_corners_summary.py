@@ -1,6 +1,6 @@
 import pytest
 
-from benches.corners_summary import read_case, sweep_lines, table
+from benches.corners_summary import read_case, residual_table, sweep_lines, table
 from measure.waveform import MeasurementError
 
 
@@ -52,3 +52,13 @@ def test_spread_figures_are_left_out_and_garbled_ones_are_a_miss(tmp_path):
     garbled = read_case(write(tmp_path, "acquire tt: lock_time_us=2.0.7, settled_error_deg=0.1\n"))
     assert garbled["figures"] == {}
     assert "2.0.7" in garbled["miss"]
+
+
+def test_residual_table_reads_the_worse_figure_and_lists_misses(tmp_path):
+    settled = read_case(write(tmp_path, "loop slow_cold lo_err=-8.0: phase_error_minus8_deg=-0.41, "
+                                        "prediction_error_deg=-0.12, remaining_deg=0.02, fit_rms_deg=0.003, "
+                                        "phase_error_deg=-0.41\n"))
+    text = residual_table([("slow_cold_minus8_loop", settled)])
+    assert "| -0.410 | -0.120 | 0.020 | 0.003 | settled |" in text
+    unsettled = read_case(write(tmp_path, "loop fast_hot lo_err=-8.0: remaining_deg=0.09, fit_rms_deg=0.004\n"))
+    assert "no residual" in residual_table([("fast_hot_minus8_loop", unsettled)])
