@@ -18,12 +18,12 @@ C {devices/iopin.sym} -300 300 0 0 {name=p13 lab=ibs}
 C {devices/iopin.sym} -300 330 0 0 {name=p10 lab=VDDA}
 C {devices/iopin.sym} -300 360 0 0 {name=p11 lab=VSS}
 T {steered wide-swing cascode charge pump with replica node} -300 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RN W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RN W=1 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=ibn}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=gn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {20 kOhm above the reference diode sets the cascode gates, sinks at 0.25 V drain} 130 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNRA W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {25 kOhm above the reference diode sets the cascode gates, sinks at 0.25 V drain} 130 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNRA W=20 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l5 lab=gn}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l7 lab=VSS}
 T {reference, a quarter of the sink area, its mismatch only moves both currents} 730 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNRB W=40 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNRB W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l9 lab=ibn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l10 lab=xnr}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l11 lab=VSS}
 T {cascode, as MNDB} 1330 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNDA W=40 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNDA W=40 L=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l13 lab=gn}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l15 lab=VSS}
 T {DN sink 10 uA, L 16 for 0.23 pct pair matching with MNCA} 1930 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNDB W=40 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNDB W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l16 lab=nd}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l17 lab=ibn}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l18 lab=xnd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l19 lab=VSS}
-T {DN cascode, small drain so that gate glitches on dn and dnb move little charge} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=MNCA W=40 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {DN cascode, small: nd follows the ramp of C_F in each pulse and its charge then goes to vrep} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=MNCA W=40 L=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 580 220 0 0 {name=l21 lab=gn}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l23 lab=VSS}
 T {copy of the DN sink feeds the PMOS reference, so UP and DN share one current} 730 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=MNCB W=40 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=MNCB W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 1220 190 0 1 {name=l24 lab=pb}
 C {devices/lab_pin.sym} 1180 220 0 0 {name=l25 lab=ibn}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l26 lab=xnc}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l27 lab=VSS}
-T {as MNDB, 70 mV of Vds left at slow_cold} 1330 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=MPRA W=80 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {as MNDB, 80 mV of Vds left at slow_cold} 1330 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=MPRA W=80 L=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1780 220 0 0 {name=l29 lab=pb}
 C {devices/lab_pin.sym} 1820 250 0 1 {name=l30 lab=xpr}
 C {devices/lab_pin.sym} 1820 220 0 1 {name=l31 lab=VDDA}
 T {reference, W/L 6.7 keeps pb above 0.3 V at slow_cold, L 12 for 0.26 pct matching} 1930 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPRB W=80 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPRB W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l33 lab=pc}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l34 lab=pb}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l35 lab=VDDA}
 T {cascode, as MPUB} 130 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MPUA W=80 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MPUA W=80 L=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 580 440 0 0 {name=l37 lab=pb}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l38 lab=xpu}
 C {devices/lab_pin.sym} 620 440 0 1 {name=l39 lab=VDDA}
 T {UP source 10 uA} 730 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MPUB W=80 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MPUB W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 1220 410 0 1 {name=l40 lab=xpu}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=l41 lab=pc}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l42 lab=nu}
 C {devices/lab_pin.sym} 1220 440 0 1 {name=l43 lab=VDDA}
-T {UP cascode, 0.1 V of Vsd left at vcp 1.25 V and slow_cold} 1330 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=MPX W=100 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {UP cascode, small as MNDB, 80 mV of Vsd left at vcp 1.25 V and slow_cold} 1330 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=MPX W=100 L=3 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l46 lab=gx}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l47 lab=VDDA}
 T {cascode bias current, about 10 uA, wide so that it holds 10 uA over RX} 1930 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNX W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNX W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l49 lab=gx}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l51 lab=VSS}
 T {cascode bias mirror, low Vdsat for pc near 0.2 V} 130 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MNK W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MNK W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 620 630 0 1 {name=l52 lab=pc}
 C {devices/lab_pin.sym} 580 660 0 0 {name=l53 lab=gx}
 C {devices/lab_pin.sym} 620 690 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=MPKA W=32 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=MPKA W=32 L=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1180 660 0 0 {name=l57 lab=pc}
 C {devices/lab_pin.sym} 1220 690 0 1 {name=l58 lab=xk}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l59 lab=VDDA}
 T {source drain voltage of MPRA and MPUA, 0.25 V at slow_cold} 1330 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=MPKB W=80 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=MPKB W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1780 660 0 0 {name=l61 lab=pc}
 C {devices/lab_pin.sym} 1820 690 0 1 {name=l62 lab=pc}
 C {devices/lab_pin.sym} 1820 660 0 1 {name=l63 lab=VDDA}
 T {replica of the cascodes} 1930 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MSU1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MSU1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,8 +165,8 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l64 lab=nu}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l65 lab=upb}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l66 lab=vcp}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l67 lab=VDDA}
-T {UP to vcp} 130 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=MSU2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {UP to vcp, small so that nu carries little charge} 130 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=MSU2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 580 880 0 0 {name=l69 lab=up}
 C {devices/lab_pin.sym} 620 910 0 1 {name=l70 lab=vrep}
 C {devices/lab_pin.sym} 620 880 0 1 {name=l71 lab=VDDA}
 T {UP to the replica node while off} 730 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MSD1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MSD1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 1220 850 0 1 {name=l72 lab=vcp}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=l73 lab=dn}
 C {devices/lab_pin.sym} 1220 910 0 1 {name=l74 lab=nd}
 C {devices/lab_pin.sym} 1220 880 0 1 {name=l75 lab=VSS}
-T {DN from vcp} 1330 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=MSD2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {DN from vcp, small as MSU1} 1330 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=MSD2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1780 880 0 0 {name=l77 lab=dnb}
 C {devices/lab_pin.sym} 1820 910 0 1 {name=l78 lab=nd}
 C {devices/lab_pin.sym} 1820 880 0 1 {name=l79 lab=VSS}
 T {DN from the replica node while off} 1930 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MPN W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MPN W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l81 lab=preset}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l82 lab=vpre}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l83 lab=VSS}
 T {precharge, nfet half} 130 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPP W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MPP W=40 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 620 1730 0 1 {name=l336 lab=VDDA}
 C {devices/lab_pin.sym} 580 1760 0 0 {name=l337 lab=kg}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l338 lab=kg}
 C {devices/lab_pin.sym} 620 1760 0 1 {name=l339 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=MGK W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=MGK W=16 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 620 2170 0 1 {name=l368 lab=kb}
 C {devices/lab_pin.sym} 580 2200 0 0 {name=l369 lab=kb}
 C {devices/lab_pin.sym} 620 2230 0 1 {name=l370 lab=VSS}
 C {devices/lab_pin.sym} 620 2200 0 1 {name=l371 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MBK W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MBK W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
