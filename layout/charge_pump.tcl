@@ -36,17 +36,23 @@ proc stack {x y top} {
 }
 
 # one generated device cell a parameter set; the generators draw at a hundredth of
-# the size under units microns, so they run under the default units
+# the size under units microns, so they run under the default units. A drain marked
+# short keeps its metal1 to the 1.2 um next to its via stack (the li runs the full width).
 array set made {}
-proc devcell {type w l gate_top} {
+proc devcell {type w l gate_top drain} {
     global made
-    set key "$type $w $l $gate_top"
+    set key "$type $w $l $gate_top $drain"
     if {![info exists made($key)]} {
         set topc $gate_top
         set botc [expr {1 - $gate_top}]
+        set viadrn 100
+        if {$drain eq "short"} {
+            set anchor [expr {$gate_top ? "+" : "-"}]
+            set viadrn $anchor[expr {int(ceil(120.0 / $w))}]
+        }
         units default
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
-            w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc]
+            w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc viadrn $viadrn]
         load charge_pump
         units microns
     }
@@ -68,7 +74,7 @@ proc row {name orient yedge x0 above below devices} {
     set x $x0
     set count 0
     foreach dev $devices {
-        lassign $dev inst type w l left right gate
+        lassign $dev inst type w l left right gate drain
         set half [expr {$l / 2.0 + 0.29}]
         set cx [expr {$x + $half}]
         set s $shift($type)
@@ -97,7 +103,7 @@ proc row {name orient yedge x0 above below devices} {
             set g_channel $above
             set g_layer 4
         }
-        set cell [devcell $type $w $l $gate_top]
+        set cell [devcell $type $w $l $gate_top $drain]
         box values 0 0 0 0
         getcell $cell child 0 0 parent [r5 $cx] [r5 $oy]
         identify ${name}_[incr count]_$inst
@@ -171,25 +177,29 @@ proc ring {x0 y0 x1 y1 diff cont} {
 
 # ---------------------------------------------------------------- devices
 
-# Every device is drawn as units of nf 1, each with its own contacts. LVS merges the
-# units and drops the dummies, whose terminals all sit on one rail.
+# Every device is drawn as its schematic's nf units of W/nf, each with its own contacts.
+# LVS merges the units and drops the dummies, whose terminals all sit on one rail.
 
-# risers, left to right, and the x where rows start
-set risers {VSS VDDA gn pb pc ibn ibs en preset nu nd sx gx xnd xnc xnr
-            presetb enb gp kg bs cs kb kc gs}
+# Rows, top down: P1 sources, P3 cascodes, steering and start-up, N1 the same for the
+# NMOS side, N3 and N4 sinks. The cascode drains nu and nd sit beside their steering
+# switches, mirrored about the middle channel, and their sources take the risers.
+
+# risers, left to right, and the x where rows start; the gate lines of pb and pc are
+# nearest the rows
+set risers {VSS VDDA xpr xnc xnr sx ibs preset en presetb enb gs kb kc gp bs cs kg
+            gx ibn xpu xnd gn pc pb}
 set riser_x0 2.0
 set x0 [expr {$riser_x0 + $pitch * [llength $risers] + 1.5}]
 
 # tracks of each channel, bottom to top
 set channels {
-    N45 {gn ibn sx VDDA VSS}
-    N34 {VSS xnr xnc xnd gn}
-    N23 {VSS xnr xnc xnd gn pb nd}
-    N12 {VSS ibn dnb dn preset en enb ibs gn gs kb kc gx}
-    CM  {VSS pc pb gx ibs kc kb cs bs gs kg gp enb presetb vpre nd vcp vrep nu gn VDDA}
-    P23 {VDDA en preset presetb gp kg bs cs pb pc up upb}
-    P12 {gx sx pc pb nu xk xpr xpu VDDA}
-    P0  {VDDA pb}
+    N45 {ibn sx VDDA gn VSS}
+    N34 {VSS xnd xnc xnr}
+    N12 {VSS gn gx kc kb gs ibs enb en preset ibn dn dnb}
+    CM  {nd xnd xnc xnr VSS ibs gx gs kb kc enb presetb gp kg bs cs gn pc pb vpre vrep vcp
+         xk sx xpr VDDA xpu nu}
+    P12 {up upb pc presetb preset en gp kg bs cs VDDA pb}
+    P0  {xpr xpu VDDA}
 }
 
 # unit devices: instance type w l left right gate
@@ -200,61 +210,49 @@ proc unit_list {inst type w l left right gate n} {
 }
 
 # P1, UP source and PMOS reference, 4 + 4 units of 20/12 in ABBA ABBA, dummies at the ends
-set pdum_long {DUM p 20 12 VDDA VDDA VDDA}
+set pdum {DUM p 20 12 VDDA VDDA VDDA}
 set pua {MPUA p 20 12 VDDA xpu pb}
 set pra {MPRA p 20 12 VDDA xpr pb}
-set P1 [list $pdum_long $pua $pra $pra $pua $pua $pra $pra $pua $pdum_long]
+set P1 [list $pdum $pua $pra $pra $pua $pua $pra $pra $pua $pdum]
 
-# P2, their cascodes and the cascode replica, 4 + 4 + 4 units of 20/1, with MPKA and MPX
-set pdum_cas {DUM p 20 1 VDDA VDDA VDDA}
-set pub {MPUB p 20 1 xpu nu pc}
-set prb {MPRB p 20 1 xpr pb pc}
-set pkb {MPKB p 20 1 xk pc pc}
-set P2 [concat \
-    [list $pdum_cas $pub $prb $pkb $pkb $prb $pub $pub $prb $pkb $pkb $prb $pub $pdum_cas] \
-    [unit_list MPKA p 16 12 VDDA xk pc 2] [unit_list MPX p 20 3 sx gx pb 5]]
-
-# P3, UP steering pair (mirror of the DN pair below), precharge with vcp facing vcp, start-up
+# P3, UP cascode and steering pair (mirror of the DN side below), precharge with vcp
+# beside vcp, the other cascodes, the cascode bias and the start-up
 set P3 [concat \
-    [list {MSU2 p 4 0.15 nu vrep up} {MSU1 p 4 0.15 nu vcp upb}] \
-    [list {MPP p 10 0.15 vpre vcp presetb} {MPP p 10 0.15 vcp vpre presetb} \
-          {MPP p 10 0.15 vpre vcp presetb} {MPP p 10 0.15 vcp vpre presetb}] \
-    [list {MPPB p 2 0.15 VDDA presetb preset} {MEA p 1 0.5 VDDA enb en} \
+    [list {MPUB p 20 0.5 xpu nu pc short} {MSU2 p 2 0.15 nu vrep up} {MSU1 p 2 0.15 nu vcp upb}] \
+    [list {MPP p 10 0.15 vcp vpre presetb} {MPP p 10 0.15 vpre vcp presetb} \
+          {MPP p 10 0.15 vcp vpre presetb} {MPP p 10 0.15 vpre vcp presetb}] \
+    [list {MPRB p 20 0.5 xpr pb pc} {MPKA p 16 12 VDDA xk pc} {MPKB p 20 0.5 xk pc pc} \
+          {MPKA p 16 12 xk VDDA pc}] \
+    [list {MCS p 1.12 3 VDDA cs pc} {MCD p 2 0.5 VDDA cs cs} {MCO p 10 0.5 VDDA kc cs} \
+          {MBS p 3.1 3 VDDA bs pb} {MBD p 2 0.5 VDDA bs bs} {MBO p 10 0.5 VDDA kb bs} \
+          {MPPB p 2 0.15 VDDA presetb preset} {MEA p 1 0.5 VDDA enb en} \
           {MPD p 4 2 VDDA gp gp} {MPS p 4 2 VDDA gs gp} {MGB p 2 2 VDDA kg gp} \
           {MKG p 4 0.5 VDDA kg kg} {MGC p 0.5 0.5 VDDA kg en}] \
-    [unit_list MGK p 8 0.5 VDDA gn kg 2] \
-    [list {MBS p 3.1 3 VDDA bs pb} {MBD p 2 0.5 VDDA bs bs} {MBO p 10 0.5 VDDA kb bs} \
-          {MCS p 1.12 3 VDDA cs pc} {MCD p 2 0.5 VDDA cs cs} {MCO p 10 0.5 VDDA kc cs}]]
+    [unit_list MGK p 8 0.5 VDDA gn kg 2] [unit_list MPX p 20 3 sx gx pb 5]]
 
-# N1, DN steering pair, precharge and start-up
+# N1, DN cascode and steering pair, precharge, the other cascodes, cascode bias and start-up
 set N1 [concat \
-    [list {MSD2 n 2 0.15 nd vrep dnb} {MSD1 n 2 0.15 nd vcp dn}] \
-    [list {MPN n 10 0.15 vpre vcp preset} {MPN n 10 0.15 vcp vpre preset}] \
-    [list {MNPB n 1 0.15 VSS presetb preset} {MEB n 0.5 0.5 VSS enb en} \
-          {MSD n 8 4 VSS ibs ibs} {MSG n 4 4 VSS gp ibs} {MGS n 4.6 8 VSS gs gn} \
-          {MGD n 2 0.5 VSS gs gs} {MGO n 10 0.5 VSS kg gs} {MSB n 4 4 VSS bs ibs} \
-          {MKB n 2 0.5 VSS kb kb}] \
+    [list {MNDB n 10 0.5 xnd nd ibn short} {MSD2 n 1 0.15 nd vrep dnb} {MSD1 n 1 0.15 nd vcp dn}] \
+    [list {MPN n 10 0.15 vcp vpre preset} {MPN n 10 0.15 vpre vcp preset}] \
+    [list {MNCB n 10 0.5 xnc pb ibn} {MNRB n 10 0.5 xnr gn ibn}] \
+    [list {MNK n 10 2 VSS pc gx} {MCK n 8 0.5 pc VSS kc} {MNK n 10 2 VSS pc gx}] \
+    [unit_list MNX n 10 2 VSS gx gx 2] \
+    [list {MSC n 4 4 VSS cs ibs} {MKC n 2 0.5 VSS kc kc} {MCB n 2 4 VSS kc ibs} \
+          {MCC n 0.5 0.5 VSS kc enb} {MSB n 4 4 VSS bs ibs} {MKB n 2 0.5 VSS kb kb}] \
     [unit_list MBK n 8 0.5 VSS pb kb 2] \
-    [list {MBB n 2 4 VSS kb ibs} {MBC n 0.5 0.5 VSS kb enb} {MSC n 4 4 VSS cs ibs} \
-          {MKC n 2 0.5 VSS kc kc} {MCK n 8 0.5 VSS pc kc} {MCB n 2 4 VSS kc ibs} \
-          {MCC n 0.5 0.5 VSS kc enb}] \
-    [unit_list MNX n 10 2 VSS gx gx 2] [unit_list MNK n 10 2 VSS pc gx 2]]
-
-# N2, cascodes of the DN sink, its copy and the NMOS reference, 4 + 4 + 4 units of 10/1
-set ndum_cas {DUM n 10 1 VSS VSS VSS}
-set ndb {MNDB n 10 1 xnd nd ibn}
-set ncb {MNCB n 10 1 xnc pb ibn}
-set nrb {MNRB n 10 1 xnr gn ibn}
-set N2 [list $ndum_cas $ndb $ncb $nrb $nrb $ncb $ndb $ndb $ncb $nrb $nrb $ncb $ndb $ndum_cas]
+    [list {MBB n 2 4 VSS kb ibs} {MBC n 0.5 0.5 VSS kb enb} \
+          {MNPB n 1 0.15 VSS presetb preset} {MEB n 0.5 0.5 VSS enb en} \
+          {MSD n 8 4 VSS ibs ibs} {MSG n 4 4 VSS gp ibs} {MGS n 4.6 8 VSS gs gn} \
+          {MGD n 2 0.5 VSS gs gs} {MGO n 10 0.5 VSS kg gs}]]
 
 # N3 and N4, DN sink and copy (4 + 4 units of 10/16) about the reference (2 units of 10/8),
-# cross-coupled over two rows
-set ndum_long {DUM n 10 16 VSS VSS VSS}
+# cross-coupled over two rows whose drains face one channel
+set ndum {DUM n 10 16 VSS VSS VSS}
 set nda {MNDA n 10 16 VSS xnd gn}
 set nca {MNCA n 10 16 VSS xnc gn}
 set nra {MNRA n 10 8 VSS xnr gn}
-set N3 [list $ndum_long $nda $nca $nra $nca $nda $ndum_long]
-set N4 [list $ndum_long $nca $nda $nra $nda $nca $ndum_long]
+set N3 [list $ndum $nda $nca $nra $nca $nda $ndum]
+set N4 [list $ndum $nca $nda $nra $nda $nca $ndum]
 
 # ---------------------------------------------------------------- floorplan, bottom up
 
@@ -267,10 +265,8 @@ proc channel_height {name} {
 proc place_channel {name ybot} {
     global channels pitch track_y chan_edge
     set chan_edge($name) [list [expr {$ybot + 0.5}] [expr {$ybot + [channel_height $name] - 0.5}]]
-    set nets [dict get $channels $name]
-    set n [llength $nets]
     set i 0
-    foreach net $nets {
+    foreach net [dict get $channels $name] {
         set track_y($name,$net) [r5 [expr {$ybot + 0.8 + $pitch * $i}]]
         incr i
     }
@@ -290,39 +286,32 @@ set y 0.0
 set nring_y0 $y
 set y [expr {$y + $ring_w + 1.0}]
 
-# N5, the two poly resistors
+# N5, the two poly resistors, RN 77 um long with its contacts
 set res_y [expr {$y + 0.8}]
-set xres [expr {$x0 + 33.0}]
-resistor RN $xres $res_y 1 60 gn ibn N45
-resistor RX [expr {$xres + 31.0 + 1.0 + 13.0 + 3.0}] $res_y 1 24 sx VDDA N45
+set xres [expr {$x0 + 40.5}]
+resistor RN $xres $res_y 1 75 gn ibn N45
+resistor RX [expr {$xres + 55.5}] $res_y 1 24 sx VDDA N45
 set y [expr {$y + 2.0}]
 
 set y [place_channel N45 $y]
 set y [expr {$y + [row_height $N4]}]
 row N4 up $y $x0 N34 N45 $N4
 set y [place_channel N34 $y]
+row N3 down $y $x0 N12 N34 $N3
 set y [expr {$y + [row_height $N3]}]
-row N3 up $y $x0 N23 N34 $N3
-set y [place_channel N23 $y]
-row N2 down $y $x0 N12 N23 $N2
-set y [expr {$y + [row_height $N2]}]
 set y [place_channel N12 $y]
 set y [expr {$y + [row_height $N1]}]
 row N1 up $y $x0 CM N12 $N1
-set n1_top $y
 
 # middle channel, with the two tap rings and the well edge across it
 set cm_y0 $y
 set y [place_channel CM $y]
 set cm_y1 $y
-row P3 down $y $x0 P23 CM $P3
+row P3 down $y $x0 P12 CM $P3
 set y [expr {$y + [row_height $P3]}]
-set y [place_channel P23 $y]
-row P2 up [expr {$y + [row_height $P2]}] $x0 P12 P23 $P2
-set y [expr {$y + [row_height $P2]}]
 set y [place_channel P12 $y]
-row P1 down $y $x0 P0 P12 $P1
 set y [expr {$y + [row_height $P1]}]
+row P1 up $y $x0 P0 P12 $P1
 set y [place_channel P0 $y]
 set y [expr {$y + 1.0}]
 set pring_y1 [expr {$y + $ring_w}]
@@ -372,6 +361,11 @@ foreach net [array names seen] {
         error "net $net is in channels $seen($net) and has no riser"
     }
 }
+foreach net $risers {
+    if {$net ni {VSS VDDA} && [llength $seen($net)] < 2} {
+        error "net $net has a riser but is only in channel $seen($net)"
+    }
+}
 
 array set reach {}
 foreach key [array names span] {
@@ -391,14 +385,15 @@ foreach key [array names span] {
 set xmax 0
 foreach t $terms { set xmax [expr {max($xmax, [lindex $t 1])}] }
 set ring_x1 [r5 [expr {$xmax + 2.0}]]
-set pring_y0 [r5 [expr {$cm_y0 + ($cm_y1 - $cm_y0) / 2.0 + 0.8}]]
+set pring_y0 [r5 [expr {$cm_y1 - 8.0}]]
 set nring_y1 [r5 [expr {$pring_y0 - 2.4}]]
+puts "floorplan: cm $cm_y0 $cm_y1 pring $pring_y0 $pring_y1 nring $nring_y0 $nring_y1 edges [array get chan_edge]"
 rect nwell -0.4 [expr {$pring_y0 - 0.4}] [expr {$ring_x1 + 0.4}] [expr {$pring_y1 + 0.4}]
 ring 0 $pring_y0 $ring_x1 $pring_y1 nsd nsc
 ring 0 $nring_y0 $ring_x1 $nring_y1 psd psc
 
 # rungs along the edges of the inner channels keep every diffusion within 15 um of a tap
-foreach {name diff cont} {P12 nsd nsc P23 nsd nsc N12 psd psc N23 psd psc N34 psd psc} {
+foreach {name diff cont} {P12 nsd nsc N12 psd psc N34 psd psc} {
     lassign $chan_edge($name) ylow yhigh
     tapstrip 0 $ylow $ring_x1 [expr {$ylow + $ring_w}] $diff $cont
     tapstrip 0 [expr {$yhigh - $ring_w}] $ring_x1 $yhigh $diff $cont
@@ -437,6 +432,15 @@ foreach net $ports {
         label $net c metal3
     }
     port make $index
+}
+
+# internal nets, labelled on a track so that they can be probed after extraction
+foreach {net channel} {nu CM nd CM xpu CM xnd CM pb CM pc CM gn CM} {
+    lassign $span($channel,$net) a b
+    set x [expr {($a + $b) / 2.0}]
+    set ty $track_y($channel,$net)
+    box values [r5 [expr {$x - 0.2}]] [r5 [expr {$ty - 0.2}]] [r5 [expr {$x + 0.2}]] [r5 [expr {$ty + 0.2}]]
+    label $net c metal3
 }
 
 select top cell
