@@ -36,23 +36,29 @@ proc stack {x y top} {
 }
 
 # one generated device cell a parameter set; the generators draw at a hundredth of
-# the size under units microns, so they run under the default units. A drain marked
-# short keeps its metal1 to the 1.2 um next to its via stack (the li runs the full width).
+# the size under units microns, so they run under the default units
 array set made {}
-proc devcell {type w l gate_top drain} {
+proc devcell {type w l gate_top strap} {
     global made
-    set key "$type $w $l $gate_top $drain"
+    set key "$type $w $l $gate_top $strap"
     if {![info exists made($key)]} {
         set topc $gate_top
         set botc [expr {1 - $gate_top}]
-        set viadrn 100
-        if {$drain eq "short"} {
-            set anchor [expr {$gate_top ? "+" : "-"}]
-            set viadrn $anchor[expr {int(ceil(120.0 / $w))}]
+
+        # Long gates are contacted over 1.5 um of their length, with 1 um of metal1, to
+        # keep the gate lines light. Devices marked short keep the metal1 of source and
+        # drain to the 1.2 um next to their via stacks, because the full straps of a
+        # 20 um cascode put about 2 fF on nu; the li still runs the full width.
+        set polycov [expr {min(100, int(ceil(150.0 / $l)))}]
+        set viagate [expr {min(100, int(ceil(100.0 / $l)))}]
+        set viasd 100
+        if {$strap eq "short"} {
+            set viasd [expr {$gate_top ? "+" : "-"}][expr {int(ceil(120.0 / $w))}]
         }
         units default
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
-            w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc viadrn $viadrn]
+            w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc polycov $polycov \
+            viagate $viagate viasrc $viasd viadrn $viasd]
         load charge_pump
         units microns
     }
@@ -74,7 +80,7 @@ proc row {name orient yedge x0 above below devices} {
     set x $x0
     set count 0
     foreach dev $devices {
-        lassign $dev inst type w l left right gate drain
+        lassign $dev inst type w l left right gate strap
         set half [expr {$l / 2.0 + 0.29}]
         set cx [expr {$x + $half}]
         set s $shift($type)
@@ -103,7 +109,7 @@ proc row {name orient yedge x0 above below devices} {
             set g_channel $above
             set g_layer 4
         }
-        set cell [devcell $type $w $l $gate_top $drain]
+        set cell [devcell $type $w $l $gate_top $strap]
         box values 0 0 0 0
         getcell $cell child 0 0 parent [r5 $cx] [r5 $oy]
         identify ${name}_[incr count]_$inst
@@ -191,14 +197,15 @@ set risers {VSS VDDA xpr xnc xnr sx ibs preset en presetb enb gs kb kc gp bs cs 
 set riser_x0 2.0
 set x0 [expr {$riser_x0 + $pitch * [llength $risers] + 1.5}]
 
-# tracks of each channel, bottom to top
+# tracks of each channel, bottom to top; a dash keeps a track free beside the gate line
+# of pb
 set channels {
-    N45 {ibn sx VDDA gn VSS}
-    N34 {VSS xnd xnc xnr}
-    N12 {VSS gn gx kc kb gs ibs enb en preset ibn dn dnb}
+    N45 {gn ibn sx VDDA VSS xnd xnc xnr}
+    N34 {VSS gn}
+    N12 {VSS xnd xnc xnr gx kc kb gs ibs enb en preset gn ibn dn dnb}
     CM  {nd xnd xnc xnr VSS ibs gx gs kb kc enb presetb gp kg bs cs gn pc pb vpre vrep vcp
          xk sx xpr VDDA xpu nu}
-    P12 {up upb pc presetb preset en gp kg bs cs VDDA pb}
+    P12 {up upb pc presetb preset en gp kg bs cs VDDA - pb}
     P0  {xpr xpu VDDA}
 }
 
@@ -234,19 +241,19 @@ set P3 [concat \
 set N1 [concat \
     [list {MNDB n 10 0.5 xnd nd ibn short} {MSD2 n 1 0.15 nd vrep dnb} {MSD1 n 1 0.15 nd vcp dn}] \
     [list {MPN n 10 0.15 vcp vpre preset} {MPN n 10 0.15 vpre vcp preset}] \
-    [list {MNCB n 10 0.5 xnc pb ibn} {MNRB n 10 0.5 xnr gn ibn}] \
+    [list {MNCB n 10 0.5 xnc pb ibn} {MBK n 8 0.5 pb VSS kb} {MBK n 8 0.5 VSS pb kb} \
+          {MNRB n 10 0.5 xnr gn ibn}] \
     [list {MNK n 10 2 VSS pc gx} {MCK n 8 0.5 pc VSS kc} {MNK n 10 2 VSS pc gx}] \
     [unit_list MNX n 10 2 VSS gx gx 2] \
     [list {MSC n 4 4 VSS cs ibs} {MKC n 2 0.5 VSS kc kc} {MCB n 2 4 VSS kc ibs} \
           {MCC n 0.5 0.5 VSS kc enb} {MSB n 4 4 VSS bs ibs} {MKB n 2 0.5 VSS kb kb}] \
-    [unit_list MBK n 8 0.5 VSS pb kb 2] \
     [list {MBB n 2 4 VSS kb ibs} {MBC n 0.5 0.5 VSS kb enb} \
           {MNPB n 1 0.15 VSS presetb preset} {MEB n 0.5 0.5 VSS enb en} \
           {MSD n 8 4 VSS ibs ibs} {MSG n 4 4 VSS gp ibs} {MGS n 4.6 8 VSS gs gn} \
           {MGD n 2 0.5 VSS gs gs} {MGO n 10 0.5 VSS kg gs}]]
 
 # N3 and N4, DN sink and copy (4 + 4 units of 10/16) about the reference (2 units of 10/8),
-# cross-coupled over two rows whose drains face one channel
+# cross-coupled over two rows whose gates face one channel
 set ndum {DUM n 10 16 VSS VSS VSS}
 set nda {MNDA n 10 16 VSS xnd gn}
 set nca {MNCA n 10 16 VSS xnc gn}
@@ -294,11 +301,11 @@ resistor RX [expr {$xres + 55.5}] $res_y 1 24 sx VDDA N45
 set y [expr {$y + 2.0}]
 
 set y [place_channel N45 $y]
+row N4 down $y $x0 N34 N45 $N4
 set y [expr {$y + [row_height $N4]}]
-row N4 up $y $x0 N34 N45 $N4
 set y [place_channel N34 $y]
-row N3 down $y $x0 N12 N34 $N3
 set y [expr {$y + [row_height $N3]}]
+row N3 up $y $x0 N12 N34 $N3
 set y [place_channel N12 $y]
 set y [expr {$y + [row_height $N1]}]
 row N1 up $y $x0 CM N12 $N1
@@ -392,11 +399,16 @@ rect nwell -0.4 [expr {$pring_y0 - 0.4}] [expr {$ring_x1 + 0.4}] [expr {$pring_y
 ring 0 $pring_y0 $ring_x1 $pring_y1 nsd nsc
 ring 0 $nring_y0 $ring_x1 $nring_y1 psd psc
 
-# rungs along the edges of the inner channels keep every diffusion within 15 um of a tap
+# rungs along the edges of the inner channels keep every diffusion within 15 um of a tap;
+# a narrow channel gets one wide rung
 foreach {name diff cont} {P12 nsd nsc N12 psd psc N34 psd psc} {
     lassign $chan_edge($name) ylow yhigh
-    tapstrip 0 $ylow $ring_x1 [expr {$ylow + $ring_w}] $diff $cont
-    tapstrip 0 [expr {$yhigh - $ring_w}] $ring_x1 $yhigh $diff $cont
+    if {$yhigh - $ylow < 2 * $ring_w + 0.5} {
+        tapstrip 0 $ylow $ring_x1 $yhigh $diff $cont
+    } else {
+        tapstrip 0 $ylow $ring_x1 [expr {$ylow + $ring_w}] $diff $cont
+        tapstrip 0 [expr {$yhigh - $ring_w}] $ring_x1 $yhigh $diff $cont
+    }
 }
 
 set ytie [expr {$pring_y1 - $ring_w / 2.0}]
