@@ -47,8 +47,9 @@ proc devcell {type w l gate_top strap} {
 
         # Long gates are contacted over 1.5 um of their length, with 1 um of metal1, to
         # keep the gate lines light. Devices marked short keep the metal1 of source and
-        # drain to the 1.2 um next to their via stacks, because the full straps of a
-        # 20 um cascode put about 2 fF on nu; the li still runs the full width.
+        # drain to the 1.2 um next to their via stacks, because the full straps of the
+        # 20 um UP cascode put about 2 fF on nu. The li still runs the full width, and its
+        # few hundred ohms cost the 10 uA cascodes a few mV.
         set polycov [expr {min(100, int(ceil(150.0 / $l)))}]
         set viagate [expr {min(100, int(ceil(100.0 / $l)))}]
         set viasd 100
@@ -186,9 +187,10 @@ proc ring {x0 y0 x1 y1 diff cont} {
 # Every device is drawn as its schematic's nf units of W/nf, each with its own contacts.
 # LVS merges the units and drops the dummies, whose terminals all sit on one rail.
 
-# Rows, top down: P1 sources, P3 cascodes, steering and start-up, N1 the same for the
-# NMOS side, N3 and N4 sinks. The cascode drains nu and nd sit beside their steering
-# switches, mirrored about the middle channel, and their sources take the risers.
+# Rows, top down: P1 the PMOS sources, P2 the PMOS cascodes, steering, precharge and
+# start-up, N1 the same on the NMOS side, N2 and N3 the sinks. The cascode drains nu and nd
+# sit beside their steering switches, mirrored about the middle channel, and the cascode
+# sources take the risers instead.
 
 # risers, left to right, and the x where rows start; the gate lines of pb and pc are
 # nearest the rows
@@ -200,8 +202,8 @@ set x0 [expr {$riser_x0 + $pitch * [llength $risers] + 1.5}]
 # tracks of each channel, bottom to top; a dash keeps a track free beside the gate line
 # of pb
 set channels {
-    N45 {gn ibn sx VDDA VSS xnd xnc xnr}
-    N34 {VSS gn}
+    RES {gn ibn sx VDDA VSS xnd xnc xnr}
+    N23 {VSS gn}
     N12 {VSS xnd xnc xnr gx kc kb gs ibs enb en preset gn ibn dn dnb}
     CM  {nd xnd xnc xnr VSS ibs gx gs kb kc enb presetb gp kg bs cs gn pc pb vpre vrep vcp
          xk sx xpr VDDA xpu nu}
@@ -222,9 +224,9 @@ set pua {MPUA p 20 12 VDDA xpu pb}
 set pra {MPRA p 20 12 VDDA xpr pb}
 set P1 [list $pdum $pua $pra $pra $pua $pua $pra $pra $pua $pdum]
 
-# P3, UP cascode and steering pair (mirror of the DN side below), precharge with vcp
-# beside vcp, the other cascodes, the cascode bias and the start-up
-set P3 [concat \
+# P2, UP cascode and steering pair (mirror of the DN side below), precharge with a vcp
+# side next to MSU1, the other cascodes, the cascode bias and the start-up
+set P2 [concat \
     [list {MPUB p 20 0.5 xpu nu pc short} {MSU2 p 2 0.15 nu vrep up} {MSU1 p 2 0.15 nu vcp upb}] \
     [list {MPP p 10 0.15 vcp vpre presetb} {MPP p 10 0.15 vpre vcp presetb} \
           {MPP p 10 0.15 vcp vpre presetb} {MPP p 10 0.15 vpre vcp presetb}] \
@@ -252,14 +254,14 @@ set N1 [concat \
           {MSD n 8 4 VSS ibs ibs} {MSG n 4 4 VSS gp ibs} {MGS n 4.6 8 VSS gs gn} \
           {MGD n 2 0.5 VSS gs gs} {MGO n 10 0.5 VSS kg gs}]]
 
-# N3 and N4, DN sink and copy (4 + 4 units of 10/16) about the reference (2 units of 10/8),
+# N2 and N3, DN sink and copy (4 + 4 units of 10/16) about the reference (2 units of 10/8),
 # cross-coupled over two rows whose gates face one channel
 set ndum {DUM n 10 16 VSS VSS VSS}
 set nda {MNDA n 10 16 VSS xnd gn}
 set nca {MNCA n 10 16 VSS xnc gn}
 set nra {MNRA n 10 8 VSS xnr gn}
-set N3 [list $ndum $nda $nca $nra $nca $nda $ndum]
-set N4 [list $ndum $nca $nda $nra $nda $nca $ndum]
+set N2 [list $ndum $nda $nca $nra $nca $nda $ndum]
+set N3 [list $ndum $nca $nda $nra $nda $nca $ndum]
 
 # ---------------------------------------------------------------- floorplan, bottom up
 
@@ -293,19 +295,19 @@ set y 0.0
 set nring_y0 $y
 set y [expr {$y + $ring_w + 1.0}]
 
-# N5, the two poly resistors, RN 77 um long with its contacts
+# the two poly resistors below the sinks, RN 77 um long with its contacts
 set res_y [expr {$y + 0.8}]
 set xres [expr {$x0 + 40.5}]
-resistor RN $xres $res_y 1 75 gn ibn N45
-resistor RX [expr {$xres + 55.5}] $res_y 1 24 sx VDDA N45
+resistor RN $xres $res_y 1 75 gn ibn RES
+resistor RX [expr {$xres + 55.5}] $res_y 1 24 sx VDDA RES
 set y [expr {$y + 2.0}]
 
-set y [place_channel N45 $y]
-row N4 down $y $x0 N34 N45 $N4
-set y [expr {$y + [row_height $N4]}]
-set y [place_channel N34 $y]
+set y [place_channel RES $y]
+row N3 down $y $x0 N23 RES $N3
 set y [expr {$y + [row_height $N3]}]
-row N3 up $y $x0 N12 N34 $N3
+set y [place_channel N23 $y]
+set y [expr {$y + [row_height $N2]}]
+row N2 up $y $x0 N12 N23 $N2
 set y [place_channel N12 $y]
 set y [expr {$y + [row_height $N1]}]
 row N1 up $y $x0 CM N12 $N1
@@ -314,8 +316,8 @@ row N1 up $y $x0 CM N12 $N1
 set cm_y0 $y
 set y [place_channel CM $y]
 set cm_y1 $y
-row P3 down $y $x0 P12 CM $P3
-set y [expr {$y + [row_height $P3]}]
+row P2 down $y $x0 P12 CM $P2
+set y [expr {$y + [row_height $P2]}]
 set y [place_channel P12 $y]
 set y [expr {$y + [row_height $P1]}]
 row P1 up $y $x0 P0 P12 $P1
@@ -394,14 +396,13 @@ foreach t $terms { set xmax [expr {max($xmax, [lindex $t 1])}] }
 set ring_x1 [r5 [expr {$xmax + 2.0}]]
 set pring_y0 [r5 [expr {$cm_y1 - 8.0}]]
 set nring_y1 [r5 [expr {$pring_y0 - 2.4}]]
-puts "floorplan: cm $cm_y0 $cm_y1 pring $pring_y0 $pring_y1 nring $nring_y0 $nring_y1 edges [array get chan_edge]"
 rect nwell -0.4 [expr {$pring_y0 - 0.4}] [expr {$ring_x1 + 0.4}] [expr {$pring_y1 + 0.4}]
 ring 0 $pring_y0 $ring_x1 $pring_y1 nsd nsc
 ring 0 $nring_y0 $ring_x1 $nring_y1 psd psc
 
 # rungs along the edges of the inner channels keep every diffusion within 15 um of a tap;
 # a narrow channel gets one wide rung
-foreach {name diff cont} {P12 nsd nsc N12 psd psc N34 psd psc} {
+foreach {name diff cont} {P12 nsd nsc N12 psd psc N23 psd psc} {
     lassign $chan_edge($name) ylow yhigh
     if {$yhigh - $ylow < 2 * $ring_w + 0.5} {
         tapstrip 0 $ylow $ring_x1 $yhigh $diff $cont
