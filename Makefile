@@ -107,7 +107,8 @@ LOOP_CASES := tt_plus8:acquire:tt:lo_err=8 tt_minus8:acquire:tt:lo_err=-8 \
   tt_weak_tone:acquire:tt:lo_err=8+rf_amp=0.15
 SWEEP_CASES := headroom_slow_cold:headroom:slow_cold: track_switch_tt:track_switch:tt: \
   track_switch_slow_cold:track_switch:slow_cold: track_switch_fast_hot:track_switch:fast_hot:
-RESIDUAL_CASES := slow_cold_minus8_loop:loop:slow_cold:lo_err=-8 fast_hot_minus8_loop:loop:fast_hot:lo_err=-8
+RESIDUAL_CASES := slow_cold_minus8_loop:loop:slow_cold:lo_err=-8+cal_cycles=32 \
+  fast_hot_minus8_loop:loop:fast_hot:lo_err=-8+cal_cycles=32
 CORNER_TSTOP := 4.5u
 JOBS ?= $(shell nproc)
 

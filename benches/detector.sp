@@ -16,7 +16,7 @@
 * left free, so that it ripples as in the macro. Holding vcp with an ideal source moved the
 * lock point by about +0.14 degree at tt, because the replica buffer then never has to
 * follow C_F. The loop bench turns the precharge off and starts C_F at its lock level
-* instead, since the lock point moves with that level.
+* instead, since the lock point can move with that level.
 .param precharge=1 cf_start=1.05
 .csparam err_a={err_a}
 .csparam err_b={err_b}

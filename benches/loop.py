@@ -43,7 +43,8 @@ TONE_DIFFERENTIAL_V = 0.6
 MAX_REMAINING_DEG = 0.05
 MAX_FIT_RMS_DEG = 0.05
 # 24 CAL cycles: at tt the fit of the last 20 reads within 0.01 degree of the same fit of a
-# 29-cycle run (note on the step at the start of CAL)
+# 29-cycle run (note on the step at the start of CAL). A run may set more (cal_cycles=32), as
+# make corners does for -8 degrees at slow_cold, where 24 cycles left 0.085 degree of transient.
 CAL_CYCLES = 24
 RIPPLE_MEAN_PER_GAIN_DEG = 360 / 32
 # mean of C_F over a cycle above its level between pulse pairs, I T / 16 C_F of the plan
@@ -70,6 +71,10 @@ SEQUENCER_VVP = "build/rtl/sequencer.vvp"
 SPICE_LEVELS = ["lo_path.sp", "phase_detector.sp", "loop_core.sp", "sequencer_io.sp", "pigment_lock.sp"]
 PRESET_NODES = {"vcp": "vcp", "vq": "vq_v", "vi": "vi_v", "vci": "vci_v", "vcq": "vcq_v",
                 "xcore.xlowpass_i.mid": "li_v", "xcore.xlowpass_q.mid": "lq_v"}
+
+
+def cal_cycles(environ=os.environ):
+    return int(float(environ.get("SIGNOFF_CAL_CYCLES", CAL_CYCLES)))
 
 
 def lo_errors(corner, environ=os.environ):
@@ -133,9 +138,9 @@ def predict(corner, lo_err, name):
     if slope <= 0:
         raise MeasurementError(f"control path slope {slope:.1f} deg/V has the wrong sign")
 
-    # The lock point moves with C_F's level (about 0.2 degree per 0.1 V at tt with the drawn
-    # pump), so the detector runs with C_F free from where it sits between pulse pairs at
-    # lock, and with the baseband amplitudes of the LO path at this corner.
+    # The lock point can move with C_F's level (the steering nodes' charge does), so the
+    # detector runs with C_F free from where it sits between pulse pairs at lock, and with
+    # the baseband amplitudes of the LO path at this corner.
     cf_level = first["vcp"] - first["phase_deg"] / slope - RIPPLE_MEAN_PLAN
     detector, _ = blockrun.run(corner, f"detector_{name}", blockrun.deck("detector.sp"),
                                {"precharge": 0, "cf_start": f"{cf_level:.5f}",
@@ -172,7 +177,7 @@ def calibrate(corner, lo_err):
     # loop gain (1.3 degree at tt). The preset puts C_F at the level between pulses. In
     # WARMUP, with the pump idle, the lowpass relaxes to that level, so the first CAL cycles
     # dip by up to that much before the loop takes the rest out.
-    stop = CAL_START_ESTIMATE + (CAL_CYCLES + 1) * CYCLE
+    stop = CAL_START_ESTIMATE + (cal_cycles() + 1) * CYCLE
     show("control_slope_deg_per_v", slope, 2)
     show("detector_lock_deg", lock_phase, 4)
     show("detector_cf_level_v", predicted["cf_level"], 4)
