@@ -61,8 +61,21 @@ def sweep_lines(cases):
     return "\n".join(lines) + "\n"
 
 
+def with_case_figures(case):
+    """The loop bench prints some figures only per LO error (remaining_deg_minus8); a
+    figure missing under its own name takes the largest of those."""
+    figures = dict(case["figures"])
+    for key in RESIDUAL_FIGURES:
+        pattern = re.compile(rf"^{key}_(?:plus|minus)\d+$")
+        values = [value for name, value in case["figures"].items() if pattern.match(name)]
+        if key not in figures and values:
+            figures[key] = max(values, key=abs)
+    return dict(case, figures=figures)
+
+
 def residual_table(cases):
-    return table(cases, RESIDUAL_FIGURES, "phase_error_deg", "settled", "no residual")
+    return table([(name, with_case_figures(case)) for name, case in cases], RESIDUAL_FIGURES,
+                 "phase_error_deg", "settled", "no residual")
 
 
 def main(argv):

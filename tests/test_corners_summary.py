@@ -62,3 +62,11 @@ def test_residual_table_reads_the_worse_figure_and_lists_misses(tmp_path):
     assert "| -0.410 | -0.120 | 0.020 | 0.003 | settled |" in text
     unsettled = read_case(write(tmp_path, "loop fast_hot lo_err=-8.0: remaining_deg=0.09, fit_rms_deg=0.004\n"))
     assert "no residual" in residual_table([("fast_hot_minus8_loop", unsettled)])
+
+
+def test_residual_table_takes_per_case_figures_in_either_order(tmp_path):
+    for order in (("0.012", "-0.031"), ("-0.031", "0.012")):
+        case = read_case(write(tmp_path, f"loop tt: remaining_deg_plus8={order[0]}, "
+                                         f"remaining_deg_minus8={order[1]}, fit_rms_deg_minus8=0.004, "
+                                         "phase_error_deg=-0.14\n"))
+        assert "| -0.140 |  | -0.031 | 0.004 | settled |" in residual_table([("tt_loop", case)])
