@@ -59,9 +59,10 @@ pytest: deps
 	python3 -m pytest -q
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off. The drawn cells'
-# configurations are short and run beside the macro's on two cores, whose closed loops set
-# the wall time; each log is printed when its run ends.
-MAIN_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : n )))
+# configurations take about 10 minutes on two cores and run beside the macro's, whose closed
+# loops set the wall time, so the macro's takes every core; each log is printed when its run
+# ends.
+MAIN_JOBS ?= $(shell nproc)
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: netlist rtl layout
