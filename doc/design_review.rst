@@ -293,3 +293,8 @@ table. Where the covering run is not built yet, the row on the pending list says
        with C_F's level.
      - prediction_error_deg at every corner; the drive bench's LO-driven detector; note
        on the lock point with C_F free.
+   * - From -8 degrees C_F locks near 1.11 V, where the drawn pump's lock point sat
+       0.26 degree lower.
+     - serious
+     - small cascodes and steering switches, short steering nodes.
+     - loop bench from +-8 degrees at tt; make corners at -8 elsewhere.

@@ -42,59 +42,54 @@ starts 205 ns after en, and the check sees four edges, also with the tone 6 dB w
 ## Results
 
 The figures below come from transistors with the four drawn cells (limiter, detector_gates,
-charge_pump, buffer_amp) extracted and every other block from its schematic, in a clean-clone
-run of `.ci/run` of commit 4b4199b on 2026-12-23 on 8 CPUs (runs/ci/2026-12-23.txt), unless the
-row says otherwise. The limits are the specification's, and open items with their reasons are
-in `signoff/pending`.
+charge_pump, buffer_amp) extracted and every other block from its schematic, from `signoff sim`
+runs of commit bde8501 on 2026-12-24, unless the row says otherwise. The limits are the
+specification's, and open items with their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Residual phase error, loop started near lock (deg) | +-1.0 | -0.186 | -0.0004 | -0.064 | loop bench, closed loop at every corner |
-| Residual, typical, extracted core (deg) | +-0.5 | -0.186 | | | loop bench |
-| Closed loop against its block runs, prediction_error_deg | | 0.006 | 0.026 | 0.065 | loop bench |
-| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.87 / +1.61, missed | | detector bench, C_F free |
-| Correctable initial error, TEST low and high (deg) | >= 8 | 36.5 | 41.4 | 28.2 | range bench |
-| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.07 | | | acquire deck run by make corners (4.5 us, commit 50a705e), whole macro and sequencer from a cold start |
+| Residual phase error from +8 degrees of LO error, loop started near lock (deg) | +-1.0 | -0.104 | -0.119 | -0.059 | loop bench, in CI |
+| Residual phase error from -8 degrees (deg) | +-1.0 | -0.141 | -0.101 | -0.092 | loop bench, in CI at tt; make corners with 32 CAL cycles elsewhere |
+| Residual, typical, extracted core, worse of +-8 degrees (deg) | +-0.5 | -0.141 | | | loop bench |
+| Closed loop against its block runs, prediction_error_deg, worse case | | -0.031 | -0.003 | 0.036 | loop bench, in CI |
+| Mean +- 3 sigma of the lock point under mismatch, 30 samples (deg) | +-1.5 | | -1.96 / +1.58, missed | | detector bench, C_F free |
+| Correctable initial error, TEST low and high (deg) | >= 8 | 36.7 | 40.9 | 28.3 | range bench |
+| Lock to within 1 deg from 8 deg of LO error (us) | <= 5 | 2.11 | | | acquire deck run by make corners (4.5 us, commit 042b4b8), whole macro and sequencer from a cold start |
 | Lock time, model (us) | <= 5 | not built | | | needs the model |
 | Hold drift over 100 us at 85 C (deg) | +-0.3 | 0.0030 | 0.0031 | -0.0171 | hold bench, LO running through the hold |
-| Loop-block current in CAL (mA) | <= 2.0 | 0.706 | | | loop bench, VDDA in CAL |
-| Least phase margin of the feedback amplifiers (deg) | >= 45 | 54.9 | 59.1 | 50.7 | stability bench |
-| Settling after en (us) | <= 0.5 | 0.798 | 0.879 | 0.558 | startup bench (missed) |
+| Loop-block current in CAL (mA) | <= 2.0 | 0.707 | | | loop bench, VDDA in CAL, the larger of +-8 degrees |
+| Least phase margin of the feedback amplifiers (deg) | >= 45 | 56.9 | 59.7 | 54.4 | stability bench |
+| Settling after en (us) | <= 0.5 | 0.801 | 0.854 | 0.555 | startup bench (missed) |
 | Power-down current at 70 C (nA), stretch | <= 20 | 86 | 7.1 | 1050 | standby bench (stretch row missed) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 
-The detector bench now leaves C_F free after a precharge through the macro's own follower, as
-C_F is in the macro. Holding vcp with an ideal source had read the lock point about 0.2 degree
-high at tt, which was the macro's 0.2 degree offset from its block runs; the loop bench runs
-the detector with C_F at its lock level and the LO path's amplitudes, and prediction_error_deg
-now stays within 0.07 degree at every corner (note on the lock point with C_F free). The
-earlier text below predates that change and the every-corner closed loop.
-
 The loop bench starts the whole macro and its sequencer a quarter of a degree from the lock
-point that its block runs predict, with C_F preset at the level between pump pulses, and
-fits the per-cycle phase of 24 CAL cycles, from the fourth on, with the loop's second-order
+point that its block runs predict, with C_F preset at its level between pump pulses, and fits
+the per-cycle phase of 24 CAL cycles, from the fourth on, with the loop's second-order
 recurrence (measure/tailfit.py). Every CAL starts with a dip of up to 0.75 degree, because in
-WARMUP the pump is idle and the lowpass relaxes to C_F's level between pulses (the note on
-the step at the start of CAL). At tt the fit settles at -0.182 degree with a loop gain of
-0.126 per cycle against 0.116 from the block runs, 0.014 degree of transient left and
-0.0013 degree rms; the schematic gave -0.071. The block runs put the LO at the mixer gates at
-49.6 % high time with 0.005 dB of I/Q gain imbalance at lock. CI runs the closed loop at tt
-alone. A clean-clone CI run of commit 2ec3b30, which ran it at all three corners, gave
--0.066 degree at fast_hot, and at slow_cold the sequencer raised NO_TONE instead of starting
-CAL: the drawn limiter starts toggling 0.2 us after en there, and WARMUP then holds only two
-whole Ip edges against the three that the tone check needs (note on the tone check at
-slow_cold). That is a real margin problem of the tone check, not of the bench, and it is on
-the pending list with the residual at slow_cold.
+WARMUP the pump is idle and the lowpass relaxes to C_F's level between pulses (the note on the
+step at the start of CAL). The bench runs from both ends of the correctable range, since +8
+and -8 degrees of LO error put C_F at the two ends of its window (0.94 and 1.11 V at tt), and
+the residual rows read the worse of the two. CI runs both at tt and +8 degrees at slow_cold
+and fast_hot, because six whole-macro closed loops do not fit its 120 minutes. make corners
+runs -8 degrees at slow_cold and fast_hot with 32 CAL cycles, since 24 left 0.085 degree of
+transient at slow_cold.
+
+The first drawn pump moved the lock point with C_F's level, and from -8 degrees the loop
+settled at -0.462 degree at tt (-0.186 from +8). Its steering nodes follow C_F's ramp during
+each pulse and hand that charge to the replica node, by an amount that depends on the level.
+The pump now has small cascodes and steering switches, drawn beside each other, and its
+detector lock point stays within 0.04 degree over the window at every corner (note on the
+lock point with C_F free).
 
 The acquire run starts from a cold start at tt (C_F, lowpass and hold nodes at 0 V, 8 degrees
 of LO error). The precharge brings C_F to vref in WARMUP, the lowpass and hold nodes follow it
 early in CAL, and the loop then takes the error into the 1 degree band, where it stays to the
 end of the 3.5 us run.
 
-The start-up row is missed at every corner with the drawn pump: its PMOS reference gate pb
-and cascode bias pc settle last, at 0.80 us at tt, where the schematic settled in 0.48 us
-(note on the start-up with the drawn pump). The power-down current at fast_hot is the
-leakage of the loop blocks at 70 C in the fast process; it is a stretch row and gates
+The start-up row is missed at every corner: the pump's cascode bias pc settles last, at
+0.80 us at tt (note on the start-up with the drawn pump). The power-down current at fast_hot
+is the leakage of the loop blocks at 70 C in the fast process; it is a stretch row and gates
 nothing.
 
 ## Layout
@@ -113,10 +108,11 @@ the cells are not in the simulation.
 |---|---|---|---|---|---|---|---|
 | limiter | 3419 | 269 | input pair ABBA over BAAB with dummies, loads as a quad, guard rings | offset sigma <= 1.5 mV, 30 samples at tt | 1.480 | (1.507) | (1.449) |
 | detector_gates | 1472 | 234 | UP and DN paths mirrored about one axis, Ip on the axis | UP minus DN pulse width, +-30 ps | 17.2 | 27.5 | 15.1 |
-| charge_pump | 28038 | 2800 | UP source and reference, DN sink, reference and copy common-centroid with dummies; steering pairs mirrored; guard rings | I_UP/I_DN mismatch at vref, +-0.5 % | -0.038 | -0.144 | -0.026 |
+| charge_pump | 23495 | 2344 | UP source and reference, DN sink, reference and copy common-centroid with dummies; each cascode beside its steering pair, the pairs mirrored; guard rings | I_UP/I_DN mismatch at vref, +-0.5 % | -0.073 | -0.268 | -0.053 |
 | buffer_amp | 2569 | 171 | input pair and mirror ABBA with dummies, guard rings | phase margin as the loop buffer, >= 45 deg | 68.2 | 68.4 | 68.9 |
 
-The figures are from `signoff run signoff/CELL.toml` of each cell on 2026-12-23, extracted;
+The figures are from `signoff run signoff/CELL.toml` of each cell on 2026-12-23, extracted,
+and for the charge pump on 2026-12-24 at commit ab065c4;
 the limiter's sigma at slow_cold and fast_hot, in parentheses, comes from `signoff sim` runs of
 30 samples, since the sign-off draws mismatch at tt only. Two figures sit close to their
 limits. The limiter's offset read 1.56 mV in a 100-sample run at tt (note on the limiter
@@ -125,45 +121,49 @@ layout). The detector gates miss their pulse-skew budget on the schematic at slo
 lock point by +0.19 degree at tt and was not kept (note on the detector gates). The layout
 plots are in doc/layout/ (`doc/layout_png.py`, through KLayout's Python module).
 
-Simulated in the macro, the drawn cells cost three rows that the schematic met. The drawn
+Simulated in the macro, the drawn cells cost rows that the first schematic met. The drawn
 limiter widens the lock point's spread under mismatch at slow_cold from sigma 0.38 to 0.56
 degree, so residual_mismatch is missed (note on the limiter in the detector under mismatch).
-The drawn pump's gate wiring slows the start-up to 0.80 us at tt (note on the start-up with
-the drawn pump). The drawn limiter's slower start leaves the tone check without margin at
-slow_cold (note on the tone check at slow_cold). All three are on the pending list.
+The extracted pump starts up in 0.80 us at tt, and the schematic with the drawn finger counts
+now misses that row too (note on the start-up with the drawn pump). The drawn limiter's slower
+start leaves the tone check one edge of margin at slow_cold (note on the tone check at
+slow_cold). The charge pump was redrawn with its steering nodes nu and nd as 2.7 um tracks
+(4.5 and 3.3 fF of wiring, 43 and 36 fF before), because their charge moved the lock point
+with C_F's level (note on the lock point with C_F free).
 
 ## Corners
 
 `make corners` runs the longer records in parallel, one thread a run, and writes them under
 runs/corners with a summary (summary.md, from benches/corners_summary.py). The runs of
-2026-12-23 (commit 50a705e, drawn cells extracted, the rest from the schematic) took about 70
-minutes on this 8-core machine.
+2026-12-24 (commit 042b4b8, drawn cells extracted, the rest from the schematic) took about
+140 minutes on this 8-core machine.
 
 | Run | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Lock time from a cold start, +8 degrees of LO error (us) | 2.07 | 2.36 | 2.18 |
-| Lock time from a cold start, -8 degrees (us) | 1.07 | 2.46 | 1.88 |
-| Settled error after lock, +8 / -8 degrees (deg) | -0.17 / -0.35 | -0.49 / -0.27 | +0.08 / -0.39 |
-| Lock time with the tone 6 dB weaker, +8 degrees (us) | 2.07 | | |
+| Lock time from a cold start, +8 degrees of LO error (us) | 2.11 | 2.30 | 2.32 |
+| Lock time from a cold start, -8 degrees (us) | 1.11 | 2.60 | 1.82 |
+| Settled error after lock, 50 ps step, +8 / -8 degrees (deg) | -0.12 / -0.09 | -0.55 / -0.26 | -0.00 / -0.10 |
+| Lock time with the tone 6 dB weaker, +8 degrees (us) | 2.11 | | |
+| Residual from -8 degrees, loop bench, 32 CAL cycles (deg) | | -0.101 | -0.092 |
 | Track-switch resistance, most across 0.85 to 1.25 V (kOhm) | 0.79 | 0.81 | 0.84 |
 
-The closed loops are the acquire deck at its 50 ps maximum step, where the per-cycle phase
-scatters by about 0.1 degree rms and reads about 0.14 degree low at tt (note on numerics), so
-the settled errors are the mean of the last eight cycles with that scatter on them; the loop
-bench's 5 ps runs give the residual. Every run locked within 2.5 us of the start of CAL,
-against the 5 us of the lock-time limit.
-The headroom sweep at slow_cold (vcp from 0.76 to 1.24 V) keeps the loop buffer within
-7.8 mV of vcp, the inverting amplifier within 1.2 mV, and I_UP/I_DN within 0.03 % of its value
-at vref. The recalibration run and make mc are not built yet (pending).
+The cold-start closed loops are the acquire deck at its 50 ps maximum step, where the
+per-cycle phase scatters by about 0.1 degree rms and reads about 0.14 degree low at tt (note
+on numerics), so their settled errors are the mean of the last eight cycles with that scatter
+on them; the loop bench's 5 ps runs give the residual. Every run locked within 2.7 us of the
+start of CAL, against the 5 us of the lock-time limit. The headroom sweep at slow_cold (vcp
+from 0.76 to 1.24 V) keeps the loop buffer within 9.0 mV of vcp, the inverting amplifier
+within 1.2 mV, and I_UP/I_DN within 0.09 % of its value at vref. The recalibration run and
+make mc are not built yet (pending).
 
 ## Set-up
 
 The kit (sky130A under `$PDK_ROOT`), ngspice 45, xschem, Magic, Icarus Verilog and the
 sign-off command `signoff` must be installed; `.ci/run` installs the rest. Then:
 
-    make typ     # acquire and loop at the typical corner side by side, results in runs/typ (about 50 minutes)
+    make typ     # acquire and loop at the typical corner side by side, results in runs/typ (about 75 minutes)
     make test    # pytest of the measurement scripts, then signoff run on every configuration (about 1 hour on 8 cores)
-    make corners # cold-start closed loops at +-8 degrees at every corner and the sweeps, in runs/corners (about 70 minutes on 8 cores)
+    make corners # cold-start closed loops at +-8 degrees at every corner, the loop bench from -8 degrees and the sweeps, in runs/corners (about 140 minutes on 8 cores)
 
 Both install the Python packages of requirements.txt first. `signoff` is the project's
 sign-off tool and is required. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN`
@@ -188,7 +188,7 @@ busy. The note on the simulation rate has the profile.
 | Bench | What runs in CI | CPU time a corner, in-session |
 |---|---|---|
 | acquire | whole macro and sequencer from a cold start, 3.5 us, tt only | about 40 minutes |
-| loop | detector, three loop-core and three LO-path block runs; at tt the whole macro to 3.16 us (24 CAL cycles) at a 5 ps step | about 65 minutes at tt with the drawn cells, 4 elsewhere |
+| loop | for each LO error, a detector, three loop-core and three LO-path block runs and the whole macro to 3.16 us (24 CAL cycles) at a 5 ps step; +8 and -8 degrees side by side at tt, +8 at slow_cold and fast_hot | about 70 minutes a closed loop with the other cores busy |
 | range | detector, pump sweep, five loop-core and four LO-path runs | about 5.5 minutes |
 | hold | six LO-path runs, a 170 ns LO-running hold run and a 104 us hold run | about 6.6 minutes |
 | detector | 30 mismatch samples at slow_cold | about 21 s a sample |
