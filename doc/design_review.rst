@@ -298,3 +298,8 @@ table. Where the covering run is not built yet, the row on the pending list says
      - serious
      - small cascodes and steering switches, short steering nodes.
      - loop bench from +-8 degrees at tt; make corners at -8 elsewhere.
+   * - The README left out the clock rate, the LO's levels and quadrature sense, the
+       baseband load and the supply dependence of the held trim.
+     - moderate
+     - each is stated in the README's conditions of use.
+     - none needed, documents only.

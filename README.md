@@ -28,11 +28,21 @@ pump whose idle current is steered to a replica node held at the loop voltage.
 ## Using the macro
 
 The LO on LOIP to LOQN and the calibration tone on RFP and RFN must be running at their
-operating levels when START rises, and must stay on until DONE or NO_TONE rises. The tone
-must lie above the LO (2.41 GHz for a 2.4 GHz LO, 0.3 V peak per side from 50 ohm at a DC level
-of 0.3 V), because a tone below the LO reverses the loop. The trim is taken under the tone's
-source impedance and level. Every whole-macro bench starts the LO and the tone at START's
-edge, the latest moment that this allows.
+operating levels when START rises, and must stay on until DONE or NO_TONE rises. LOIP to LOQN
+take square waves from 0 to VDDD through 50 ohm, and the Q phases must lag the I phases by
+90 degrees. With Q leading I the detector's sense reverses, as it does for a tone below the
+LO, and the loop runs to the end of its range instead of calibrating. The tone must lie above
+the LO (2.41 GHz for a 2.4 GHz LO, 0.3 V peak per side from 50 ohm at a DC level of 0.3 V),
+because a tone below the LO reverses the loop. The trim is taken under the tone's source
+impedance and level and with a 2 pF MIM next stage on each of BBIP, BBIN, BBQP and BBQN, and
+the figures in this README hold under those conditions. Every whole-macro bench starts the
+LO and the tone at START's edge, the latest moment that this allows.
+
+CLK must be 32 MHz. The sequencer counts WARMUP and CAL in clocks, so a faster clock shortens
+WARMUP, and at slow_cold the tone check would then see too few Ip edges and raise NO_TONE.
+The held trim is valid only at the supply at which it was taken. The delay lines' phase per
+volt of control scales with the LO drivers' strength on VDDD while the held controls are
+absolute voltages, so a calibration must be run again after VDDD changes.
 
 In WARMUP the sequencer counts the edges of Ip, both rising and falling, and calibrates only
 if it sees three; otherwise it returns to IDLE with NO_TONE high. At slow_cold the I limiter
@@ -42,9 +52,10 @@ starts 205 ns after en, and the check sees four edges, also with the tone 6 dB w
 ## Results
 
 The figures below come from transistors with the four drawn cells (limiter, detector_gates,
-charge_pump, buffer_amp) extracted and every other block from its schematic, from `signoff sim`
-runs of commit bde8501 on 2026-12-24, unless the row says otherwise. The limits are the
-specification's, and open items with their reasons are in `signoff/pending`.
+charge_pump, buffer_amp) extracted and every other block from its schematic, with the LO, the
+tone and the 2 pF next-stage loads described above, from `signoff sim` runs of commit bde8501
+on 2026-12-24, unless the row says otherwise. The limits are the specification's, and open
+items with their reasons are in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
